@@ -26,3 +26,12 @@ build/seq/sshc_seq.json: rtl/sshc_seq.sv rtl/sky130_cells.svh flow/synth.ys
 	TMPDIR=/tmp yosys -q -l build/seq/synth.log flow/synth.ys
 build/seq/sshc_seq.spice: build/seq/sshc_seq.json tools/seq2spice.py
 	python3 tools/seq2spice.py $< $(KIT_SPICE) $@
+
+# The main job: today the ideal flip bench (the transistor mems_flip bench is not built yet).
+.PHONY: run test clean
+run: all
+	python3 benches/ideal_flip.py
+test: all
+	bash tools/test.sh
+clean:
+	rm -rf build

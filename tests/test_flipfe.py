@@ -1,0 +1,129 @@
+"""Short tests of the flip-efficiency measurement (tools/flipfe.py) on tables with known answers."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
+import flipfe  # noqa: E402
+
+VS = 3.0
+HEAD = "time v(vp) v(vn) v(cta) v(g1) v(g2) v(g3) v(g4) v(g5) v(vs)"
+
+
+def table(flips, gap=50e-6, phase=1e-6, edge=10e-9, order=None):
+    """Rows of a synthetic record: flips = [(vpt_before, vpt_after), ...]; gates 0/5 V, ideal steps.
+    VP carries V_PT, VN = 0 for V_PT > 0 and the reverse for V_PT < 0; CTA stays at 0.5 V."""
+    rows = []
+    t = 0.0
+
+    def row(t, vpt, gates):
+        vp, vn = (vpt, 0.0) if vpt >= 0 else (0.0, -vpt)
+        g = [5.0 if k in gates else 0.0 for k in ("g1", "g2", "g3", "g4", "g5")]
+        rows.append([t, vp, vn, 0.5] + g + [VS])
+
+    for before, after in flips:
+        seq = order or (["p", "0", "n"] if before > 0 else ["n", "0", "p"])
+        gates = {"p": {"g1", "g2"}, "0": {"g3"}, "n": {"g4", "g5"}}
+        row(t, before, set())
+        t += gap
+        row(t, before, set())
+        for ph in seq:
+            row(t + edge, before, gates[ph])
+            t += phase
+            row(t, before, gates[ph])
+            row(t + edge, after, set())
+            t += phase
+            row(t, after, set())
+        t += gap
+        row(t, after, set())
+    return rows
+
+
+def write(tmp_path, rows, head=HEAD, name="w.txt"):
+    p = tmp_path / name
+    p.write_text(head + "\n" + "\n".join(" ".join("%.9e" % v for v in r) for r in rows) + "\n")
+    return str(p)
+
+
+def run(path, n):
+    return flipfe.figures(flipfe.measure(flipfe.read_table(path)), n)
+
+
+def test_known_answer(tmp_path):
+    f = run(write(tmp_path, table([(3.0, -1.0), (-3.0, 1.0)])), 2)
+    assert f["fe"] == pytest.approx(1 / 3, abs=1e-6)
+    assert f["flips"] == 2 and f["order_ok"] == 1
+
+
+def test_factor_of_two_is_seen(tmp_path):
+    f = run(write(tmp_path, table([(3.0, -0.5), (-3.0, 0.5)])), 2)
+    assert f["fe"] == pytest.approx(1 / 6, abs=1e-6)
+
+
+def test_swapped_edge_is_seen(tmp_path):
+    # before and after taken the wrong way round would give 3: the measurement gives 1/3
+    f = run(write(tmp_path, table([(3.0, -1.0)])), 1)
+    assert f["fe"] < 0.5
+
+
+def test_swapped_sign_fails_order(tmp_path):
+    # V_PT keeps its sign: no flip, although the efficiency ratio is the same
+    f = run(write(tmp_path, table([(3.0, 1.0)])), 1)
+    assert f["order_ok"] == 0
+
+
+def test_wrong_phase_order_fails(tmp_path):
+    f = run(write(tmp_path, table([(3.0, -1.0)], order=["n", "0", "p"])), 1)
+    assert f["order_ok"] == 0
+
+
+@pytest.mark.parametrize("pair,worst", [([(3.0, -1.2), (-3.0, 0.9)], 0.3), ([(3.0, -0.9), (-3.0, 1.2)], 0.3)])
+def test_worst_polarity_in_both_orders(tmp_path, pair, worst):
+    f = run(write(tmp_path, table(pair)), 2)
+    assert f["fe"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_wrong_flip_count_fails_order(tmp_path):
+    f = run(write(tmp_path, table([(3.0, -1.0), (-3.0, 1.0)])), 3)
+    assert f["order_ok"] == 0 and f["flips"] == 2
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(flipfe.FlipDataError):
+        flipfe.read_table(str(tmp_path / "nothing.txt"))
+
+
+def test_empty_file_fails(tmp_path):
+    p = tmp_path / "e.txt"
+    p.write_text("")
+    with pytest.raises(flipfe.FlipDataError):
+        flipfe.read_table(str(p))
+
+
+def test_garbled_row_fails(tmp_path):
+    p = write(tmp_path, table([(3.0, -1.0)]))
+    with open(p, "a") as f:
+        f.write("1.0e-3 0.3 garbage\n")
+    with pytest.raises(flipfe.FlipDataError):
+        flipfe.read_table(p)
+
+
+def test_missing_column_fails(tmp_path):
+    rows = [r[:-1] for r in table([(3.0, -1.0)])]
+    with pytest.raises(flipfe.FlipDataError):
+        flipfe.read_table(write(tmp_path, rows, head=HEAD.rsplit(" ", 1)[0]))
+
+
+def test_no_flip_fails(tmp_path):
+    rows = [[0.0, 3, 0, 0.5, 0, 0, 0, 0, 0, VS], [1e-6, 3, 0, 0.5, 0, 0, 0, 0, 0, VS]]
+    with pytest.raises(flipfe.FlipDataError):
+        run(write(tmp_path, rows), 1)
+
+
+def test_command_line_fails_loudly(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(os.path.dirname(HERE), "tools", "flipfe.py"),
+                        str(tmp_path / "nothing.txt")], capture_output=True, text=True)
+    assert r.returncode != 0 and "error" in r.stderr
