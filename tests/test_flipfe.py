@@ -11,6 +11,7 @@ import flipfe  # noqa: E402
 
 VS = 3.0
 HEAD = "time v(vp) v(vn) v(cta) v(g1) v(g2) v(g3) v(g4) v(g5) v(vs)"
+GATES = {"p": {"g1", "g2"}, "0": {"g3"}, "n": {"g4", "g5"}}   # the gates each phase closes
 
 
 def table(flips, gap=50e-6, phase=1e-6, edge=10e-9, order=None):
@@ -26,14 +27,13 @@ def table(flips, gap=50e-6, phase=1e-6, edge=10e-9, order=None):
 
     for before, after in flips:
         seq = order or (["p", "0", "n"] if before > 0 else ["n", "0", "p"])
-        gates = {"p": {"g1", "g2"}, "0": {"g3"}, "n": {"g4", "g5"}}
         row(t, before, set())
         t += gap
         row(t, before, set())
         for ph in seq:
-            row(t + edge, before, gates[ph])
+            row(t + edge, before, GATES[ph])
             t += phase
-            row(t, before, gates[ph])
+            row(t, before, GATES[ph])
             row(t + edge, after, set())
             t += phase
             row(t, after, set())
