@@ -1,36 +1,58 @@
-# Hakos: build everything from source into build/. Nothing under build/ is committed.
+# ============================================================================
+# Makefile   Hakos build: netlists, sequencer, benches' RTL
+# ============================================================================
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
+
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_VLOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist seq
-all: seq
-all: netlist
+.PHONY: all netlist seq rtl seq-check run test clean
+all: netlist seq rtl
 
+# ---- leaf netlists ------------------------------------------------------------------------
 netlist: $(NETLISTS)
 
-# One xschem run a leaf; 'top_is_subckt' writes the leaf as a .subckt with its pins in the order drawn.
+# 'top_is_subckt' writes the leaf as a .subckt with its pins in the order drawn.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
 	  -o $(abspath $(@D)) -N $(notdir $@) $< >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+	@! grep -n 'net[0-9]' $@ || { echo "netlist of $* has an unnamed net"; exit 1; }
 
-# Sequencer: Yosys to sky130_fd_sc_hd, then SPICE of kit cells (port order from the kit's cell SPICE).
-KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+# ---- sequencer: kit cells for the short benches -------------------------------------------
 seq: build/seq/sshc_seq.spice
-build/seq/sshc_seq.json: rtl/sshc_seq.sv rtl/sky130_cells.svh flow/synth.ys
+build/seq/sshc_seq.json: rtl/sshc_seq.sv rtl/sky130_cells.svh flow/synth.tcl
 	@mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -l build/seq/synth.log flow/synth.ys
+	TMPDIR=/tmp yosys -q -l build/seq/synth.log -c flow/synth.tcl
 build/seq/sshc_seq.spice: build/seq/sshc_seq.json tools/seq2spice.py
 	python3 tools/seq2spice.py $< $(KIT_SPICE) $@
 
-# The main job: today the ideal flip bench (the transistor mems_flip bench is not built yet).
-.PHONY: run test clean
+# ---- sequencer RTL for d_cosim and its Icarus check ---------------------------------------
+rtl: build/rtl/sshc_seq_cosim.vvp
+build/rtl/sshc_seq_cosim.vvp: rtl/sshc_seq.sv rtl/sshc_seq_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s sshc_seq_cosim -o $@ $(KIT_VLOG)/primitives.v $(KIT_VLOG)/sky130_fd_sc_hd.v $^
+build/rtl/seq_tb.vvp: rtl/sshc_seq.sv tests/rtl/seq_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s seq_tb -o $@ $(KIT_VLOG)/primitives.v $(KIT_VLOG)/sky130_fd_sc_hd.v $^
+seq-check: build/rtl/seq_tb.vvp
+	vvp -n $< | tee build/rtl/seq_tb.log
+	@grep -q '^[0-9]* passed, 0 failed' build/rtl/seq_tb.log
+
+# ---- main job and tests -------------------------------------------------------------------
+# The main job: the whole circuit flipping a MEMS piezo at the typical corner.
 run: all
-	python3 benches/ideal_flip.py
+	signoff sim signoff/sshc.toml mems_flip --corner tt_3v0_27c
 test: all
 	bash tools/test.sh
 clean:

@@ -1,60 +1,46 @@
-// Hakos one-stage SSHC sequencer (VDDL domain, sky130_fd_sc_hd).
-//
-// Sequence (architecture, section 4):
-//   IDLE  : clock gated off. COND high opens the gate (wake).
-//   BLANK : blanking count from COND's rise (4 clocks MEMS, 32 bulk); a COND fall in here is ignored.
-//   ARMED : gate closed again; the next COND fall (I_P zero crossing) is caught by a flop clocked on
-//           COND's falling edge, which raises FLIP at once and wakes the gate.
-//   P1 G1 P2 G2 P3 G3 : the flip. POL = 1: phi_p, phi_0, phi_n; POL = 0: phi_n, phi_0, phi_p.
-//           Phase width 1 clock (MEMS) or 16 clocks (bulk); every gap 1 clock. FLIP stays high to the
-//           end of G3 so that SPASS cannot turn on while a phase switch is still closing.
-// Start synchroniser (second review, case 2): an asynchronous wake can clip the first gated clock, so
-// the first gated clocks advance only the two-flop synchroniser sync1/sync2; the state, POL and RANGE
-// flops hold (their enables are low) until sync2 is set, and wake stays asserted until then.
-// Reset: asynchronous, rst_n = EN & VDDL_OK. Unused state codes decode to IDLE.
-// RESTART is the restart timer's wake (design review R2); the timer is not built yet and the top ties
-// the input low.
+// ============================================================================
+// sshc_seq.sv   SSHC flip sequencer, gated clock, VDDL domain
+// ============================================================================
 `timescale 1ns / 1ps
 `default_nettype none
 
 module sshc_seq (
-    input  wire CLK,       // free-running 2 MHz clock; only the clock gate sees it
-    input  wire EN,        // 1 = flips on
+    input  wire CLK,
+    input  wire EN,
     input  wire RANGE,     // 0 = MEMS, 1 = bulk
-    input  wire COND,      // 1 while SPASS conducts (down-shifted from the ZC comparator)
-    input  wire POL,       // 1 when VP > VN (down-shifted)
-    input  wire VDDL_OK,   // VDDL-good detector, down-shifted
-    input  wire RESTART,   // restart timer wake (tied low until the timer is built)
+    input  wire COND,
+    input  wire POL,       // 1 when VP > VN
+    input  wire VDDL_OK,
+    input  wire RESTART,   // restart timer wake; tied low until the timer exists
     output wire PHI_P,
     output wire PHI_0,
     output wire PHI_N,
-    output wire SR,        // range switch: closed through a whole flip in bulk only
-    output wire FLIP       // holds SPASS off and masks COND through the flip
+    output wire SR,
+    output wire FLIP
 );
-  localparam logic [2:0] IDLE = 3'd0, BLANK = 3'd1, ARMED = 3'd2, P1 = 3'd3, G1 = 3'd4,
-                         P2 = 3'd5, G2 = 3'd6, P3 = 3'd7;
-  // G3 shares the code of IDLE's neighbour: it is P3 with cnt_last reached and 'tail' set.
+  localparam logic [3:0] IDLE  = 4'd0, BLANK = 4'd1, ARMED = 4'd2, PRE = 4'd3,
+                         P1    = 4'd4, G1    = 4'd5, P2    = 4'd6, G2  = 4'd7,
+                         P3    = 4'd8, G3    = 4'd9;
 
   wire rst_n = EN & VDDL_OK;
 
-  logic [2:0] state;
-  logic       tail;        // G3: last gap, all phases off, FLIP still high
+  logic [3:0] state;
   logic [4:0] cnt;
   logic       pol_l, range_l;
   logic       sync1, sync2;
+  logic       cond1, cond2, cond3;
   logic       idle_r, armed_r;
   logic       phi_p_r, phi_0_r, phi_n_r, sr_r, flip_r;
 
   // ---- asynchronous events ---------------------------------------------------------
-  // The armed COND fall. The flop is held in reset except while ARMED (armed_r is a flop
-  // output, so its reset never glitches); it clears as soon as the flip leaves ARMED.
+  // The armed COND fall raises FLIP at the crossing itself. armed_r is a flop output,
+  // so the flop's reset never glitches; it clears once the flip has left ARMED.
   logic ev_fall;
   wire  ev_fall_rst_n = rst_n & armed_r;
   always_ff @(negedge COND or negedge ev_fall_rst_n)
     if (!ev_fall_rst_n) ev_fall <= 1'b0;
     else                ev_fall <= 1'b1;
 
-  // The restart timer's wake, caught the same way while idle or armed.
   logic ev_rst;
   wire  ev_rst_rst_n = rst_n & (idle_r | armed_r);
   always_ff @(posedge RESTART or negedge ev_rst_rst_n)
@@ -65,69 +51,90 @@ module sshc_seq (
   wire wake = (idle_r & COND) | trig;
   wire busy = ~idle_r & ~armed_r;
 
-  // ---- clock gate -------------------------------------------------------------------
+  // ---- clock gate --------------------------------------------------------------------
+  // A COND pulse shorter than two clocks would otherwise close the gate with the start
+  // synchroniser half set, and the next wake would move the state on a clipped first clock.
+  wire flushing = idle_r & (sync1 | sync2);
   wire gclk;
-  sky130_fd_sc_hd__dlclkp_1 u_icg (.CLK(CLK), .GATE(wake | busy), .GCLK(gclk));
+  sky130_fd_sc_hd__dlclkp_1 u_icg (.CLK(CLK), .GATE(wake | busy | flushing), .GCLK(gclk));
 
-  // ---- start synchroniser -------------------------------------------------------------
+  // ---- start synchroniser and COND sampling --------------------------------------------
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       sync1 <= 1'b0;
       sync2 <= 1'b0;
+      cond1 <= 1'b0;
+      cond2 <= 1'b0;
+      cond3 <= 1'b0;
     end else begin
       sync1 <= wake;
       sync2 <= sync1;
+      cond1 <= COND;
+      cond2 <= cond1;
+      cond3 <= cond2;
     end
 
-  // ---- state machine ------------------------------------------------------------------
-  wire [4:0] width = range_l ? 5'd15 : 5'd0;    // phase width minus one
-  wire [4:0] blank = RANGE ? 5'd31 : 5'd3;      // blanking count minus one (RANGE of this swing)
-  logic [2:0] nstate;
-  logic       ntail, npol, nrange;
+  // ---- state machine -----------------------------------------------------------------
+  // POL and RANGE are latched on the clock that leaves ARMED, two to three clocks after the
+  // armed COND fall. V_PT can't change sign before the flip, so the late sample is safe.
+  wire [4:0] width   = range_l ? 5'd15 : 5'd0;    // phase width minus one
+  wire [4:0] blank   = RANGE   ? 5'd31 : 5'd15;   // blanking minus one
+  wire       cond_up = cond2 & ~cond3;
+
+  logic [3:0] nstate;
   logic [4:0] ncnt;
+  logic       npol, nrange;
 
   always_comb begin
     nstate = state;
-    ntail  = tail;
     ncnt   = cnt;
     npol   = pol_l;
     nrange = range_l;
     case (state)
       IDLE: if (sync2) begin
-        if (trig) begin                       // restart: flip at once
-          nstate = P1; npol = POL; nrange = RANGE; ncnt = 5'd0;
-        end else begin
-          nstate = BLANK; ncnt = 5'd0;
+        ncnt = 5'd0;
+        if (trig) begin
+          npol   = POL;
+          nrange = RANGE;
+          nstate = RANGE ? PRE : P1;
+        end else
+          nstate = BLANK;
+      end
+      BLANK: begin
+        if (cond_up)          ncnt = 5'd0;
+        else if (cnt != blank) ncnt = cnt + 5'd1;
+        else begin
+          ncnt   = 5'd0;
+          nstate = cond2 ? ARMED : IDLE;
         end
       end
-      BLANK: if (cnt == blank) nstate = ARMED;
-             else ncnt = cnt + 5'd1;
       ARMED: if (sync2) begin
-        nstate = P1; npol = POL; nrange = RANGE; ncnt = 5'd0;
+        ncnt   = 5'd0;
+        npol   = POL;
+        nrange = RANGE;
+        nstate = RANGE ? PRE : P1;
       end
+      PRE: nstate = P1;
       P1, P2, P3: if (cnt == width) begin
-        ncnt = 5'd0;
-        if (state == P3) begin nstate = P3; ntail = 1'b1; end
-        else nstate = state + 3'd1;
-      end else ncnt = cnt + 5'd1;
-      G1, G2: begin nstate = state + 3'd1; ncnt = 5'd0; end
+        ncnt   = 5'd0;
+        nstate = state + 4'd1;
+      end else
+        ncnt = cnt + 5'd1;
+      G1, G2: nstate = state + 4'd1;
+      G3: nstate = IDLE;
       default: nstate = IDLE;
     endcase
-    if (tail) begin                           // end of G3
-      nstate = IDLE; ntail = 1'b0; ncnt = 5'd0;
-    end
   end
 
-  // Outputs come straight from flops: each is the decode of the next state.
-  wire in_p1 = (nstate == P1) & ~ntail;
-  wire in_p2 = (nstate == P2);
-  wire in_p3 = (nstate == P3) & ~ntail;
-  wire in_flip = (nstate == P1) | (nstate == G1) | (nstate == P2) | (nstate == G2) | (nstate == P3);
+  // Outputs come straight from flops, each the decode of the next state.
+  wire first = (nstate == P1);
+  wire last  = (nstate == P3);
+  wire in_flip = (nstate == PRE) | (nstate == P1) | (nstate == G1) | (nstate == P2) |
+                 (nstate == G2)  | (nstate == P3) | (nstate == G3);
 
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       state   <= IDLE;
-      tail    <= 1'b0;
       cnt     <= 5'd0;
       pol_l   <= 1'b0;
       range_l <= 1'b0;
@@ -140,15 +147,14 @@ module sshc_seq (
       flip_r  <= 1'b0;
     end else begin
       state   <= nstate;
-      tail    <= ntail;
       cnt     <= ncnt;
       pol_l   <= npol;
       range_l <= nrange;
       idle_r  <= (nstate == IDLE);
       armed_r <= (nstate == ARMED);
-      phi_p_r <= (in_p1 & npol) | (in_p3 & ~npol);
-      phi_0_r <= in_p2;
-      phi_n_r <= (in_p1 & ~npol) | (in_p3 & npol);
+      phi_p_r <= (first & npol) | (last & ~npol);
+      phi_0_r <= (nstate == P2);
+      phi_n_r <= (first & ~npol) | (last & npol);
       sr_r    <= nrange & in_flip;
       flip_r  <= in_flip;
     end
@@ -157,8 +163,8 @@ module sshc_seq (
   assign PHI_0 = phi_0_r;
   assign PHI_N = phi_n_r;
   assign SR    = sr_r;
-  // ev_fall raises FLIP at the zero crossing itself; flip_r takes over at the clock edge that
-  // leaves ARMED, before ev_fall's reset (which follows armed_r) can clear it: no gap, no glitch.
+  // ev_fall holds FLIP from the crossing until flip_r takes over on the clock that leaves
+  // ARMED, before ev_fall's reset (which follows armed_r) can clear it.
   assign FLIP  = flip_r | ev_fall;
 endmodule
 

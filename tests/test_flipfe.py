@@ -127,3 +127,67 @@ def test_command_line_fails_loudly(tmp_path):
     r = subprocess.run([sys.executable, os.path.join(os.path.dirname(HERE), "tools", "flipfe.py"),
                         str(tmp_path / "nothing.txt")], capture_output=True, text=True)
     assert r.returncode != 0 and "error" in r.stderr
+
+
+def test_record_ending_inside_join_window_fails(tmp_path):
+    rows = table([(3.0, -1.0)], gap=5e-6)
+    with pytest.raises(flipfe.FlipDataError, match="join window"):
+        run(write(tmp_path, rows), 1)
+
+
+def test_repeated_column_fails(tmp_path):
+    rows = [r + [0.0] for r in table([(3.0, -1.0)])]
+    with pytest.raises(flipfe.FlipDataError, match="repeated"):
+        flipfe.read_table(write(tmp_path, rows, head=HEAD + " v(g1)"))
+
+
+def test_merged_flips_fail(tmp_path):
+    # two flips 2 us apart join into one cluster of six phase segments
+    rows = table([(3.0, -1.0)], gap=50e-6)
+    t_end = rows[-1][0]
+    more = table([(-1.0, 0.3)], gap=2e-6)
+    rows = rows[:-1] + [[r[0] + t_end - 48e-6] + r[1:] for r in more[1:]]
+    rows.append([rows[-1][0] + 50e-6] + rows[-1][1:])
+    with pytest.raises(flipfe.FlipDataError, match="merged"):
+        run(write(tmp_path, rows), 1)
+
+
+def _flat(t, vp, vn, gates=(0, 0, 0, 0, 0), cta=0.5):
+    return [t, vp, vn, cta] + list(gates) + [VS]
+
+
+@pytest.mark.parametrize("vn,on", [(-0.5, True), (-0.2, False)])
+def test_terminal_below_ground_counts_on(tmp_path, vn, on):
+    # S2's V_GS is taken to its lower terminal: VN below ground by more than 10 % of V_S turns it on
+    rows = [_flat(0.0, 3.0, 0.0), _flat(1e-6, 3.0, 0.0), _flat(1.01e-6, 3.0, vn),
+            _flat(1.2e-6, 3.0, vn), _flat(1.21e-6, 3.0, 0.0), _flat(3e-6, 3.0, 0.0)]
+    ivs = flipfe.on_intervals(flipfe.read_table(write(tmp_path, rows)))
+    assert any(g == "g2" for _, _, g in ivs) == on
+
+
+@pytest.mark.parametrize("share,on", [(0.09, False), (0.11, True)])
+def test_gate_threshold_at_ten_percent(tmp_path, share, on):
+    g = (0, 0, share * VS, 0, 0)      # S3, both terminals at ground
+    rows = [_flat(0.0, 0.0, 0.0), _flat(1e-6, 0.0, 0.0), _flat(1.01e-6, 0.0, 0.0, g),
+            _flat(2e-6, 0.0, 0.0, g), _flat(2.01e-6, 0.0, 0.0), _flat(3e-6, 0.0, 0.0)]
+    ivs = flipfe.on_intervals(flipfe.read_table(write(tmp_path, rows)))
+    assert any(gate == "g3" for _, _, gate in ivs) == on
+
+
+def test_vpt_sampled_20ns_from_the_edges(tmp_path):
+    # V_PT ramps 3.0 -> 2.0 V over the 40 ns before the first on, and -1.0 -> -1.5 V over the 40 ns
+    # after the last off: the samples at 20 ns read 2.5 and -1.25 V, so fe = 0.5 exactly
+    p, z, n = (5, 5, 0, 0, 0), (0, 0, 5, 0, 0), (0, 0, 0, 5, 5)
+    t_on = 10e-6
+    rows = [_flat(0.0, 3.0, 0.0), _flat(t_on - 40e-9, 3.0, 0.0), _flat(t_on - 1e-12, 2.0, 0.0),
+            _flat(t_on, 2.0, 0.0, p), _flat(t_on + 1e-6, 1.0, 0.0, p), _flat(t_on + 1.01e-6, 1.0, 0.0),
+            _flat(t_on + 2e-6, 1.0, 0.0), _flat(t_on + 2.01e-6, 0.0, 0.0, z), _flat(t_on + 3e-6, 0.0, 0.0, z),
+            _flat(t_on + 3.01e-6, 0.0, 0.0), _flat(t_on + 4e-6, 0.0, 0.0),
+            _flat(t_on + 4.01e-6, 0.0, 1.0, n), _flat(t_on + 5e-6, 0.0, 1.0, n)]
+    t_off = t_on + 5e-6 + 1e-12
+    rows += [_flat(t_off, 0.0, 1.0), _flat(t_off + 40e-9, 0.0, 1.5), _flat(t_off + 30e-6, 0.0, 1.5)]
+    flips = flipfe.measure(flipfe.read_table(write(tmp_path, rows)))
+    assert len(flips) == 1
+    assert flips[0]["before"] == pytest.approx(2.5, abs=0.01)
+    assert flips[0]["after"] == pytest.approx(-1.25, abs=0.01)
+    assert flips[0]["fe"] == pytest.approx(0.5, abs=0.005)

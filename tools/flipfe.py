@@ -47,6 +47,9 @@ def read_table(path):
     if not lines:
         raise FlipDataError("%s is empty" % path)
     head = [_name(c) for c in lines[0].split()]
+    repeated = sorted({c for c in head if head.count(c) > 1})
+    if repeated:
+        raise FlipDataError("%s: column names repeated: %s" % (path, " ".join(repeated)))
     if not head or head[0] != "time":
         raise FlipDataError("%s: the first line must name the columns, starting with time" % path)
     missing = [c for c in COLUMNS if c not in head]
@@ -128,8 +131,12 @@ def measure(d, join_s=10e-6):
     for cl in clusters:
         t_on = min(iv[0] for iv in cl)
         t_off = max(iv[1] for iv in cl)
-        if t_on - EDGE_S < t[0] or t_off + EDGE_S > t[-1]:
-            raise FlipDataError("a flip at %.4g s lies within 20 ns of the end of the record" % t_on)
+        if t_on - EDGE_S < t[0]:
+            raise FlipDataError("a flip at %.4g s lies within 20 ns of the start of the record" % t_on)
+        if t[-1] - t_off < join_s:
+            # switch activity after the end could still belong to this flip
+            raise FlipDataError("the record ends %.4g s after the flip at %.4g s, less than the join window"
+                                % (t[-1] - t_off, t_on))
         before = _at(t, vpt, t_on - EDGE_S)
         after = _at(t, vpt, t_off + EDGE_S)
         if before == 0.0:
@@ -139,6 +146,9 @@ def measure(d, join_s=10e-6):
             ph = PHASE_OF[iv[2]]
             if not seq or seq[-1] != ph:
                 seq.append(ph)
+        if len(seq) > 3:
+            raise FlipDataError("the flip at %.4g s has %d phase segments (%s): flips merged"
+                                % (t_on, len(seq), "".join(seq)))
         pol = 1 if before > 0 else 0
         want = ["p", "0", "n"] if pol else ["n", "0", "p"]
         flips.append({
