@@ -37,6 +37,11 @@ build/seq/sshc_seq.json: rtl/sshc_seq.sv rtl/sky130_cells.svh flow/synth.tcl
 build/seq/sshc_seq.spice: build/seq/sshc_seq.json tools/seq2spice.py
 	python3 tools/seq2spice.py $< $(KIT_SPICE) $@
 
+# Gated-clock hold and setup of the synthesised netlist, ideal wires (flow/sta_hold.tcl).
+.PHONY: sta
+sta: build/seq/sshc_seq.spice
+	sta -no_init -no_splash -exit flow/sta_hold.tcl | tee build/seq/sta.log
+
 # ---- sequencer RTL for d_cosim and its Icarus check ---------------------------------------
 rtl: build/rtl/sshc_seq_cosim.vvp
 build/rtl/sshc_seq_cosim.vvp: rtl/sshc_seq.sv rtl/sshc_seq_cosim.sv
