@@ -191,3 +191,44 @@ def test_vpt_sampled_20ns_from_the_edges(tmp_path):
     assert flips[0]["before"] == pytest.approx(2.5, abs=0.01)
     assert flips[0]["after"] == pytest.approx(-1.25, abs=0.01)
     assert flips[0]["fe"] == pytest.approx(0.5, abs=0.005)
+
+
+def test_gap_known_answer(tmp_path):
+    # phases 1 us long, edges 10 ns: the gates are off from the end of one phase until the next
+    flips = flipfe.measure(flipfe.read_table(write(tmp_path, table([(3.0, -1.0), (-3.0, 1.0)]))))
+    assert flipfe.min_gap(flips) == pytest.approx(1e-6, abs=20e-9)
+
+
+@pytest.mark.parametrize("first,second", [(0.4e-6, 0.7e-6), (0.7e-6, 0.4e-6)])
+def test_gap_worst_in_both_orders(tmp_path, first, second):
+    p, z, n = (5, 5, 0, 0, 0), (0, 0, 5, 0, 0), (0, 0, 0, 5, 5)
+    t0 = 5e-6
+    rows = [_flat(0.0, 3.0, 0.0), _flat(t0 - 1e-9, 3.0, 0.0), _flat(t0, 3.0, 0.0, p),
+            _flat(t0 + 1e-6, 1.0, 0.0, p), _flat(t0 + 1e-6 + 1e-9, 1.0, 0.0)]
+    t1 = t0 + 1e-6 + first
+    rows += [_flat(t1, 1.0, 0.0), _flat(t1 + 1e-9, 0.0, 0.0, z), _flat(t1 + 1e-6, 0.0, 0.0, z),
+             _flat(t1 + 1e-6 + 1e-9, 0.0, 0.0)]
+    t2 = t1 + 1e-6 + second
+    rows += [_flat(t2, 0.0, 0.0), _flat(t2 + 1e-9, 0.0, 1.0, n), _flat(t2 + 1e-6, 0.0, 1.0, n),
+             _flat(t2 + 1e-6 + 1e-9, 0.0, 1.0), _flat(t2 + 30e-6, 0.0, 1.0)]
+    flips = flipfe.measure(flipfe.read_table(write(tmp_path, rows)))
+    assert flipfe.min_gap(flips) == pytest.approx(0.4e-6, abs=5e-9)
+
+
+def test_gap_overlap_is_negative(tmp_path):
+    p, z = (5, 5, 0, 0, 0), (0, 0, 5, 0, 0)
+    rows = [_flat(0.0, 3.0, 0.0), _flat(5e-6, 3.0, 0.0), _flat(5e-6 + 1e-9, 3.0, 0.0, p),
+            _flat(6e-6, 1.0, 0.0, p), _flat(6e-6 + 1e-9, 1.0, 0.0, (5, 5, 5, 0, 0)),
+            _flat(6.1e-6, 1.0, 0.0, (5, 5, 5, 0, 0)), _flat(6.1e-6 + 1e-9, 1.0, 0.0, z),
+            _flat(7e-6, 0.0, 0.0, z), _flat(7e-6 + 1e-9, 0.0, 0.0), _flat(40e-6, 0.0, 0.0)]
+    flips = flipfe.measure(flipfe.read_table(write(tmp_path, rows)))
+    assert flipfe.min_gap(flips) < 0
+
+
+def test_gap_command_line(tmp_path):
+    a = write(tmp_path, table([(3.0, -1.0)]), name="a.txt")
+    b = write(tmp_path, table([(-3.0, 1.0)], phase=0.5e-6), name="b.txt")
+    r = subprocess.run([sys.executable, os.path.join(os.path.dirname(HERE), "tools", "flipfe.py"), "--gap", a, b],
+                       capture_output=True, text=True)
+    assert r.returncode == 0
+    assert float(r.stdout.split("=")[1]) == pytest.approx(500, abs=20)

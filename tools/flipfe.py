@@ -141,17 +141,22 @@ def measure(d, join_s=10e-6):
         after = _at(t, vpt, t_off + EDGE_S)
         if before == 0.0:
             raise FlipDataError("V_PT is zero before the flip at %.4g s" % t_on)
-        seq = []
+        segments = []                      # [phase, first on, last off]
         for iv in sorted(cl, key=lambda iv: iv[0]):
             ph = PHASE_OF[iv[2]]
-            if not seq or seq[-1] != ph:
-                seq.append(ph)
+            if segments and segments[-1][0] == ph:
+                segments[-1][2] = max(segments[-1][2], iv[1])
+            else:
+                segments.append([ph, iv[0], iv[1]])
+        seq = [sg[0] for sg in segments]
+        gaps = [b[1] - a[2] for a, b in zip(segments, segments[1:])]
         if len(seq) > 3:
             raise FlipDataError("the flip at %.4g s has %d phase segments (%s): flips merged"
                                 % (t_on, len(seq), "".join(seq)))
         pol = 1 if before > 0 else 0
         want = ["p", "0", "n"] if pol else ["n", "0", "p"]
         flips.append({
+            "gap": min(gaps) if gaps else None,
             "t_on": t_on, "t_off": t_off, "before": before, "after": after,
             "fe": abs(after) / abs(before), "pol": pol, "order": "".join(seq),
             "order_ok": seq == want and (after * before < 0),
@@ -175,14 +180,40 @@ def figures(flips, n=10):
     return {"fe": fe, "fe_first": flips[0]["fe"], "flips": len(flips), "order_ok": 1 if ok else 0}
 
 
+def min_gap(flips):
+    """Least gap between two phases of any flip: last switch of one phase off to the first of the next on."""
+    gaps = [f["gap"] for f in flips if f["gap"] is not None]
+    if not gaps:
+        raise FlipDataError("no flip with two phases")
+    return min(gaps)
+
+
+def main_gap(a):
+    try:
+        worst = min(min_gap(measure(read_table(p), join_s=a.join_us * 1e-6)) for p in a.table)
+    except FlipDataError as e:
+        print("flipfe: error: %s" % e, file=sys.stderr)
+        return 2
+    print("%smin_gap_ns = %.3f" % (a.prefix, worst * 1e9))
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("table", help="ngspice wrdata table (wr_singlescale, wr_vecnames)")
+    ap.add_argument("table", nargs="+", help="ngspice wrdata table (wr_singlescale, wr_vecnames)")
     ap.add_argument("--flips", type=int, default=10, help="flips the run should hold (default 10)")
     ap.add_argument("--prefix", default="", help="prefix for the printed figure names")
     ap.add_argument("--join-us", type=float, default=10.0, help="switch activity closer than this is one flip")
     ap.add_argument("--each", action="store_true", help="also print each flip")
+    ap.add_argument("--gap", action="store_true",
+                    help="print only min_gap_ns, the least gap between phases over every flip of every table")
     a = ap.parse_args(argv)
+    if a.gap:
+        return main_gap(a)
+    if len(a.table) != 1:
+        print("flipfe: error: one table, unless --gap", file=sys.stderr)
+        return 2
+    a.table = a.table[0]
     try:
         flips = measure(read_table(a.table), join_s=a.join_us * 1e-6)
         fig = figures(flips, a.flips)
