@@ -1,0 +1,73 @@
+MEMS flip: whole circuit, 10 flips, 470 nF fitted on CTX
+* ============================================================================
+* mems_flip.sp   whole SSHC circuit flipping a MEMS piezo
+* ============================================================================
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/sshc_top.spice
+.param vdd = 3.0
+.param vddl = 1.8
+
+* ---- piezo: I_P at its peak at t = 0, first crossing at 25 us --------------------------------
+ip   vn vp dc 0 sin(0 18.8u 10k 0 0 90)
+cp   vp vn 100p
+rp   vp vn 10meg
+
+* ---- storage rail, logic rail, external C_T ---------------------------------------------------
+cs   vs 0 1u
+vvddl vddl_s 0 {vddl}
+rvddl vddl_s vddl 10
+cvddl vddl 0 100p
+cx   ctx 0 470n
+
+* ---- clock, enable, range -------------------------------------------------------------------
+vclk  clk_s 0 pulse(0 {vddl} 100n 2n 2n 248n 500n)
+rclk  clk_s clk 50
+ven   en_s 0 pwl(0 0 2u 0 2.002u {vddl})
+ren   en_s en 50
+vrange range 0 0
+
+* ---- device under test ----------------------------------------------------------------------
+xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_ok restart sshc_afe
+.include seq_rtl.inc
+
+* conducting start: V_PT = V_S, C_T empty, bias on
+.ic v(vs)={vdd} v(vp)={vdd+0.05} v(vn)=0 v(ctx)=0 v(xafe.cta)=0
+.nodeset v(vddl_ok)={vddl}
+
+.option reltol=1e-4
+.control
+set num_threads=1
+save v(vp) v(vn) v(vs) v(xafe.cta) v(xafe.xcore.g1) v(xafe.xcore.g2) v(xafe.xcore.g3)
++ v(xafe.xcore.g4) v(xafe.xcore.g5) v(xafe.xcore.gsr) v(ctx) v(cond_l) v(flip_l) v(xafe.vr) v(xafe.spg) v(vddl) i(v.xafe.vprobe_ibok)
+tran 5n 500u 1u 10n
+
+* flip record for the measurement
+let g1 = v(xafe.xcore.g1)
+let g2 = v(xafe.xcore.g2)
+let g3 = v(xafe.xcore.g3)
+let g4 = v(xafe.xcore.g4)
+let g5 = v(xafe.xcore.g5)
+let cta = v(xafe.cta)
+set wr_singlescale
+set wr_vecnames
+wrdata mems_flip.txt vp vn cta g1 g2 g3 g4 g5 vs
+
+* self-checks: conducting before the first crossing, bias alive after the last flip
+meas tran cond_pre find v(cond_l) at=24u
+meas tran vddl_pre find v(vddl) at=24u
+let cond_rose = cond_pre gt vddl_pre/2
+echo cond_rose = $&cond_rose
+meas tran ibias_min_na min i(v.xafe.vprobe_ibok) from=1u to=500u
+let ibias_min_na = ibias_min_na * 1e9
+echo ibias_min_na = $&ibias_min_na
+
+* gate stress of the switches: gate to ground and to each channel terminal
+let gsr = v(xafe.xcore.gsr)
+let gate_max_v = 0
+foreach d g1 g1-vp g1-cta g5 g5-vn g5-cta gsr gsr-cta gsr-v(ctx)
+  let s = vecmax(abs($d))
+  let gate_max_v = gate_max_v + (s - gate_max_v) * (s gt gate_max_v)
+end
+echo gate_max_v = $&gate_max_v
+.endc
+.end

@@ -1,0 +1,51 @@
+* ============================================================================
+* sshc_top.spice   SSHC rectifier: analog front end and sequencer
+* ============================================================================
+.include ../build/xschem/sshc_bridge.spice
+.include ../build/xschem/sshc_pass.spice
+.include ../build/xschem/sshc_zc.spice
+.include ../build/xschem/sshc_pol.spice
+.include ../build/xschem/sshc_bias.spice
+.include ../build/xschem/sshc_vddlok.spice
+.include ../build/xschem/sshc_lsdn.spice
+.include sshc_core.spice
+.include ../build/seq/sshc_seq.spice
+
+* ---- analog front end: every block but the sequencer ------------------------------------
+* The sequencer side is VDDL-domain: PHI_P..FLIP in, COND POL VDDL_OK RESTART out.
+.subckt sshc_afe VP VN VS GND VDDL CTX PHI_P PHI_0 PHI_N SR FLIP COND POL VDDL_OK RESTART
+
+* rectifier and pass switch
+xbr   VP VN VR GND                               sshc_bridge
+xpass VR VS SPG VMAX GND                         sshc_pass
+
+* bias and comparators
+xbias VS GND IBZC IBPOL IBOK IBVB IBRT           sshc_bias
+xzc   VR VS VMAX SPG CONDH FLIPH IBZC GND        sshc_zc
+xpol  VP VN VS POLH IBPOL GND                    sshc_pol
+xok   VDDL VS OKH IBOK_P GND                     sshc_vddlok
+* ammeter on one bias output, for the benches' bias-alive checks
+vprobe_ibok IBOK IBOK_P 0
+
+* down-shifters
+* The restart timer is not built yet: its V_S-domain wake is held low.
+xdn_c CONDH    COND    VDDL GND                  sshc_lsdn
+xdn_p POLH     POL     VDDL GND                  sshc_lsdn
+xdn_o OKH      VDDL_OK VDDL GND                  sshc_lsdn
+xdn_r GND      RESTART VDDL GND                  sshc_lsdn
+
+* switch core
+xcore VP VN CTA CTX VS GND VDDL OKH IBVB PHI_P PHI_0 PHI_N SR FLIP FLIPH sshc_core
+
+* wire-load estimates: pads with their ESD on VP, VN and CTX, long runs on VR and VS
+cw_vp  VP  GND 1p
+cw_vn  VN  GND 1p
+cw_ctx CTX GND 1p
+cw_vr  VR  GND 0.3p
+.ends sshc_afe
+
+* ---- whole IP with the kit-cell sequencer --------------------------------------------------
+.subckt sshc_top VP VN VS GND VDDL CTX CLK EN RANGE
+xafe VP VN VS GND VDDL CTX PHI_P PHI_0 PHI_N SR FLIP COND POL VDDL_OK RESTART sshc_afe
+xseq CLK EN RANGE COND POL VDDL_OK RESTART PHI_P PHI_0 PHI_N SR FLIP VDDL GND sshc_seq
+.ends sshc_top
