@@ -1,16 +1,17 @@
 # ============================================================================
 # flip_post.tcl   flip benches: measurement and self-checks
 # ============================================================================
-# usage: tclsh benches/flip_post.tcl TABLE FLIPS
-# Runs the flip-efficiency measurement on TABLE in $SIGNOFF_DIR and prints its figures.
-# A run that was not conducting before its first crossing, or whose bias current fell under
-# 5 nA, prints fe = 0 so that it misses its row.
+# usage: tclsh benches/flip_post.tcl FLIPS TABLE [TABLE ...]
+# Runs the flip-efficiency measurement on each TABLE in $SIGNOFF_DIR, FLIPS flips each. With one
+# table its figures are printed as they are; with several, each table's fe is printed under the
+# table's name, and fe, flips and order_ok cover them all. A run that was not conducting before
+# its first crossing, or whose bias current fell under 5 nA, prints fe = 0 so that it misses its row.
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: flip_post.tcl TABLE FLIPS"
+if {[llength $argv] < 2} {
+    puts stderr "usage: flip_post.tcl FLIPS TABLE \[TABLE ...\]"
     exit 2
 }
-lassign $argv table flips
+set tables [lassign $argv flips]
 if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "flip_post: SIGNOFF_DIR is not set"
     exit 2
@@ -35,22 +36,40 @@ foreach name {cond_rose ibias_min_na} {
 }
 
 # measurement
-if {[catch {exec python3 [file join $root tools flipfe.py] [file join $dir $table] --flips $flips --each} out]} {
-    puts stderr "flip_post: measurement failed: $out"
-    exit 2
-}
-set figures {}
-foreach line [split $out \n] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-        dict set figures $name $value
-    } else {
-        puts stderr $line
-    }
-}
-foreach name {fe fe_first flips order_ok} {
-    if {![dict exists $figures $name]} {
-        puts stderr "flip_post: the measurement gave no $name"
+proc measure {path flips} {
+    global root
+    if {[catch {exec python3 [file join $root tools flipfe.py] $path --flips $flips --each} out]} {
+        puts stderr "flip_post: measurement of [file tail $path] failed: $out"
         exit 2
+    }
+    set figures {}
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } else {
+            puts stderr $line
+        }
+    }
+    foreach name {fe fe_first flips order_ok} {
+        if {![dict exists $figures $name]} {
+            puts stderr "flip_post: the measurement of [file tail $path] gave no $name"
+            exit 2
+        }
+    }
+    return $figures
+}
+
+if {[llength $tables] == 1} {
+    set figures [measure [file join $dir [lindex $tables 0]] $flips]
+} else {
+    set figures [dict create fe 1e9 flips 0 order_ok 1]
+    foreach table $tables {
+        set one [measure [file join $dir $table] $flips]
+        set fe [dict get $one fe]
+        dict set figures fe_[file rootname $table] $fe
+        if {$fe < [dict get $figures fe]} { dict set figures fe $fe }
+        dict incr figures flips [dict get $one flips]
+        if {![dict get $one order_ok]} { dict set figures order_ok 0 }
     }
 }
 

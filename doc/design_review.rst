@@ -1,21 +1,163 @@
-# Design review table
+.. ============================================================================
+.. design_review.rst   review findings of the plan and where each stands
+.. ============================================================================
 
-Findings of the plan's design review (R1-R9) and of the second review of the plan (C1-C4), each with the test
-or run that covers it and its status in this repository now. "Not built" means that neither the part nor its
-test exists yet; each such item stands in `signoff/pending`.
+=====================
+Hakos design review
+=====================
 
-| id | finding, in short | fix taken | test or run | status |
-|---|---|---|---|---|
-| R1 | cold start through SPASS's p+/n-well junction misses 6 ms and feeds the substrate | SPASS well on max(VR, VS); DCS carries cold-start current; ZC and bias alive by 1.4 V | `cold_start` bench, every corner, printing the ZC take-over voltage and the largest p+/n-well forward bias | not built |
-| R2 | no flip can start from rest when V_S is above the piezo swing | restart timer; flip benches start conducting and check themselves | `mems_flip` self-checks; `restart` bench | sequencer has the RESTART input (tied low); timer and benches not built |
-| R3 | no power-on reset of VDDL | VDDL-good detector; reset = !EN or !VDDL_OK; unused states to IDLE | `restart` bench; logic bench from X; `cold_start` with VDDL = 0 | in the RTL (asynchronous reset, default branch to IDLE); detector and benches not built |
-| R4 | ZC trip too fine against offset; early or late trips | asymmetric ZC; FLIP holds SPASS off; blanking before arming | mismatch rows; `restart` bench; logic bench with chattering COND | blanking, arming and FLIP in the RTL (FLIP rises at the COND fall itself); ZC and benches not built |
-| R5 | transmission-gate dead zone at 2.0 V | S1/S5 NMOS with bootstrapped gates; model takes R_on against source voltage | `bulk_flip` at every corner against the model | not built |
-| R6 | floating common mode in the last MEMS phase | C_T's low plate is ground; S2/S4 ground the low terminal | `mems_flip` at ss_2v0_0c and its mismatch rows | not built |
-| R7 | quiescent measured after reset, not after a flip | two flips first, then I_P = 0 | `quiescent` bench | not built |
-| R8 | CI time of transistor flip runs | 2 MHz clock; gated clock; time one `mems_flip` first | first `mems_flip` run time | not built (no run time yet) |
-| R9 | bias start-up shown only on a fast ramp | zero-state sensing start-up; worst of 1 ms, 20 ms, static | `bias_startup` bench; bias checks in flip benches | not built |
-| C1 | SPASS's forward drop (5.6 mV at 300 ohm) is below the ZC's offset: chatter or reverse current | ZC regulates SPASS's drop to about 40 mV, turns off near 20 mV; loop stability shown; mismatch also at 3.6 V fast | ZC block bench; mismatch runs at 3.6 V fast | not built (in the ZC's task; listed) |
-| C2 | asynchronous wake can clip the first gated clock (runt pulse) | two-flop start synchroniser advanced by the first gated clocks; state, POL, RANGE held by enables until it is set; wake held until then | logic bench (not built); the structure is in `rtl/sshc_seq.sv` | built in the RTL, not simulated yet |
-| C3 | bootstrapped gates reach 6.0 V at 3.6 V | boost limited so that no gate exceeds 5.5 V to ground or a channel terminal | `mems_flip` prints the largest gate voltage at 3.6 V | not built |
-| C4 | range switch leaves the external C_T on CTA in the MEMS range | 100 pF bank permanently on CTA; SR in series with CTX (bulk only), counted in the 340 ohm budget; SR closed through each bulk flip | `mems_flip` with 470 nF fitted | in the RTL (SR = bulk and in a flip); switch and bench not built |
+1. Findings
+===========
+
+The plan was read three times before design work: a first round (R1-R9), a second reading of the
+plan (C1-C4) and a review of the plan as changed by C1-C4 (D1-D5). Each finding is a failing case
+worked by hand. No limit was eased for any of them. The table below gives, for each finding, the
+fix taken, the test or run that covers it and its status in this repository. "Open" means the part
+or its run is not built yet, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Cold start through SPASS's body diode stalls near 1.94 V at ss 0 C, and in silicon the
+       p+/n-well junction is a vertical PNP that sends most of the current to the substrate.
+     - serious
+     - SPASS's n-well on max(VR, VS); a deep-n-well diode-connected NMOS (DCS) carries cold-start
+       current until the ZC is alive.
+     - ``cold_start`` at every corner, printing the V_S at which the ZC takes over and the largest
+       p+/n-well forward bias (project row at 0.4 V)
+     - see section 2
+   * - R2
+     - With V_S at or above the piezo's 2.99 V swing no conduction comes after a missed crossing,
+       so flipping never starts from rest.
+     - serious
+     - Restart timer; flip benches start conducting with I_P at its peak and fail themselves if
+       COND never rose or the flip count is wrong.
+     - ``mems_flip`` self-checks; ``restart`` bench
+     - timer open (its input is tied low); self-checks built
+   * - R3
+     - No power-on reset: as VDDL ramps or sags, shifters freeze and flops power up at random.
+     - serious
+     - VDDL-good detector in the V_S domain forces every up-shifter output low and resets the
+       sequencer; unused states decode to IDLE.
+     - ``restart`` bench; logic bench from X; ``cold_start`` with VDDL at 0 V; the Icarus check
+       (``make seq-check``) drops VDDL_OK mid-flip
+     - detector and RTL built; ``restart`` bench open
+   * - R4
+     - A two-sided 1 uA trip window is finer than the ZC's offset: early trips flip twice, late
+       trips leave SPASS on to drain C_S.
+     - serious
+     - ZC turns off on the forward side; FLIP holds SPASS off and masks COND through the flip;
+       arming only after blanking.
+     - mismatch rows; ``restart`` bench; logic bench with a chattering COND
+     - FLIP and blanking built; mismatch runs open
+   * - R5
+     - Transmission gates for S1/S5 have a dead zone around V_S/2 at 2.0 V, which caps bulk
+       flip efficiency near 0.42-0.445.
+     - serious
+     - S1, S5 and SR are NMOS with bootstrapped gates; the model takes R_on against the source
+       voltage.
+     - ``bulk_flip`` at every corner against the model
+     - switches built; see section 2
+   * - R6
+     - In the last MEMS phase below about 2.5 V no bridge NMOS holds the low terminal; the
+       floating common mode cuts S1/S5's overdrive.
+     - serious
+     - C_T's low plate is ground: S2 is VN-GND, S4 is VP-GND, the bank's bottom plate is GND.
+     - ``mems_flip`` at ss_2v0_0c and its mismatch rows
+     - built; corner and mismatch runs open
+   * - R7
+     - ``quiescent`` from reset would miss a clock gate left open after a flip.
+     - serious
+     - Two flips first, then I_P = 0.
+     - ``quiescent``
+     - see section 2
+   * - R8
+     - Transistor flip runs with a free-running clock would take hours of CI.
+     - serious
+     - 2 MHz clock, gated; ``mems_flip`` runs the sequencer's RTL through d_cosim.
+     - run time of one ``mems_flip``
+     - see section 2
+   * - R9
+     - Bias start-up shown only on a fast ramp; a dV/dt start-up can stay in its zero state.
+     - serious
+     - Start-up senses the zero-current state.
+     - ``bias_startup`` (1 ms, 20 ms, static)
+     - see section 2
+   * - C1
+     - SPASS's drop (5.6 mV at 300 ohm and 18.8 uA) is below the ZC's offset: chatter at the peak
+       or reverse current.
+     - serious
+     - The ZC regulates the drop to about 40 mV, raises COND at about 30 mV and drops it below
+       about 20 mV, all from one input stage.
+     - ``zc_loop`` (row ``zc_stability``); mismatch at ff_3v6_70c as a project row
+     - see section 2
+   * - C2
+     - An asynchronous wake can clip the first gated clock: some flops take the runt, the flip
+       runs in the wrong order.
+     - serious
+     - Two-flop start synchroniser; state, POL and RANGE hold until it is set; the gate stays
+       open until the synchroniser is flushed, so a COND pulse shorter than two clocks leaves
+       nothing half set.
+     - ``make seq-check`` (a 1.2 us COND pulse, then a flip); the 10 ps sweep bench of the kit
+       cells is open
+     - RTL built and checked in Icarus; sweep open
+   * - C3
+     - Boosting by V_S on CTA puts the gate at 6.0 V at V_S = 3.6 V.
+     - serious
+     - Boost rides on CTA and is charged to min(V_S, about 2.6 V).
+     - ``mems_flip`` and ``bulk_flip`` print ``gate_max_v``
+     - see section 2
+   * - C4
+     - CTX wired to CTA flips 470.1 nF in MEMS on a board with the bulk capacitor fitted.
+     - serious
+     - 100 pF bank always on CTA; SR in series from CTA to CTX, closed only in bulk flips.
+     - ``mems_flip`` runs with 470 nF on CTX
+     - built
+   * - D1
+     - The loop's overshoot at conduction onset can drop COND inside or after blanking, and a
+       rise threshold above the set point never comes back.
+     - serious
+     - COND rises at about 30 mV; arming only if COND is high at the end of blanking; each rise
+       restarts the 16-clock MEMS blanking.
+     - ``zc_loop`` onset transient; ``make seq-check`` (a dip inside blanking, a conduction
+       shorter than blanking); ``mems_flip`` order_ok
+     - RTL built and checked in Icarus; see section 2
+   * - D2
+     - In bulk, S1 leading SR dumps C_P into the 100 pF bank and lifts the boosted gates to
+       about 6.4 V.
+     - serious
+     - SR closes one clock before the first phase and opens at the end of the last gap.
+     - ``make seq-check`` (SR leads by a clock, falls after the last gap); ``bulk_flip``
+       gate_max_v at ff_3v6_70c with 50 ns skew
+     - RTL built and checked in Icarus; skew run open
+   * - D3
+     - A ZC that is stable with 100 pF can ring with 4.7 nF.
+     - serious
+     - ``zc_loop`` runs both piezo loads and takes the worst.
+     - ``zc_loop``
+     - see section 2
+   * - D4
+     - COND's rise also opens the gate asynchronously from IDLE.
+     - serious
+     - Both edges pass the start synchroniser.
+     - sweep bench of both edges
+     - RTL built; sweep open
+   * - D5
+     - After bulk flips the first MEMS phase takes CTA to 2.8 V; a 2.9 V boost gives 5.7 V.
+     - minor
+     - V_BMAX about 2.6 V.
+     - ``mems_flip`` gate_max_v with a range change
+     - clamp built; range-change run open
+
+2. Status of the runs
+=====================
+
+Figures are in the README's results table with the run that made each.

@@ -1,0 +1,93 @@
+Bulk flip: whole circuit, two flips from near steady state
+* ============================================================================
+* bulk_flip.sp   bulk-range flips with C_T preset near steady state
+* ============================================================================
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/sshc_top.spice
+.param vdd = 3.0
+.param vddl = 1.8
+
+* ---- piezo: conducting, crossings at 100 us and 2.6 ms --------------------------------------
+.param vct = {0.4975 * vdd}
+ip   vn vp dc 0 sin(0 17.7u 200 0 0 172.8)
+cp   vp vn 4.7n
+rp   vp vn 10meg
+
+* ---- storage rail, logic rail, external C_T ---------------------------------------------------
+cs    vs 0 1u
+vvddl vddl_s 0 {vddl}
+rvddl vddl_s vddl 10
+cvddl vddl 0 100p
+cx    ctx 0 470n
+
+* ---- clock, enable, range -------------------------------------------------------------------
+vclk   clk_s 0 pulse(0 {vddl} 100n 2n 2n 248n 500n)
+rclk   clk_s clk 50
+ven    en_s 0 pwl(0 0 2u 0 2.002u {vddl})
+ren    en_s en 50
+vrange range_s 0 {vddl}
+rrange range_s range 50
+
+* ---- device under test ----------------------------------------------------------------------
+xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_ok restart sshc_afe
+.include seq_rtl.inc
+
+* conducting start, C_T near its bulk steady state
+.ic v(vs)={vdd} v(vp)={vdd + 0.05} v(vn)=0 v(ctx)={vct} v(xafe.cta)={vct}
+
+.option reltol=1e-4
+.control
+set num_threads=1
+save v(vp) v(vn) v(vs) v(ctx) v(vddl) v(cond_l) v(xafe.cta) v(xafe.xcore.g1) v(xafe.xcore.g2)
++ v(xafe.xcore.g3) v(xafe.xcore.g4) v(xafe.xcore.g5) v(xafe.xcore.gsr) i(v.xafe.vprobe_ibok)
++ v(xafe.xcore.vb)
++ v(xafe.xcore.xd1.gi) v(xafe.xcore.xd1.x) v(xafe.xcore.xd1.bt) v(xafe.xcore.xd1.bb) v(xafe.xcore.xd1.out) v(xafe.xcore.xd1.inb) v(xafe.xcore.xd1.on) v(xafe.xcore.xd1.offd)
++ v(xafe.xcore.xd5.gi) v(xafe.xcore.xd5.x) v(xafe.xcore.xd5.bt) v(xafe.xcore.xd5.bb) v(xafe.xcore.xd5.out) v(xafe.xcore.xd5.inb) v(xafe.xcore.xd5.on) v(xafe.xcore.xd5.offd)
++ v(xafe.xcore.xdr.gi) v(xafe.xcore.xdr.x) v(xafe.xcore.xdr.bt) v(xafe.xcore.xdr.bb) v(xafe.xcore.xdr.out) v(xafe.xcore.xdr.inb) v(xafe.xcore.xdr.on) v(xafe.xcore.xdr.offd)
+tran 5n 2.65m 1u 50n
+
+* flip record for the measurement
+let g1 = v(xafe.xcore.g1)
+let g2 = v(xafe.xcore.g2)
+let g3 = v(xafe.xcore.g3)
+let g4 = v(xafe.xcore.g4)
+let g5 = v(xafe.xcore.g5)
+let cta = v(xafe.cta)
+set wr_singlescale
+set wr_vecnames
+wrdata bulk_flip.txt vp vn cta g1 g2 g3 g4 g5 vs
+
+* self-checks: conducting before the first crossing, bias alive throughout
+meas tran cond_pre find v(cond_l) at=50u
+meas tran vddl_pre find v(vddl) at=50u
+let cond_rose = cond_pre gt vddl_pre/2
+echo cond_rose = $&cond_rose
+meas tran ib_min min i(v.xafe.vprobe_ibok) from=5u to=2.65m
+let ibias_min_na = 1e9 * ib_min
+echo ibias_min_na = $&ibias_min_na
+
+* gate stress: every switch, and every device of the boosted drivers that rides above V_S
+let gsr = v(xafe.xcore.gsr)
+let gate_max_v = 0
+foreach d g1 g1-vp g1-cta g2 g2-vn g3 g3-vp g3-vn g4 g4-vp g5 g5-vn g5-cta gsr gsr-cta gsr-v(ctx)
+  let s = vecmax(abs($d))
+  let gate_max_v = gate_max_v + (s - gate_max_v) * (s gt gate_max_v)
+end
+let vb = v(xafe.xcore.vb)
+foreach inst xd1 xd5 xdr
+  let b_gi = v(xafe.xcore.{$inst}.gi)
+  let b_x = v(xafe.xcore.{$inst}.x)
+  let b_bt = v(xafe.xcore.{$inst}.bt)
+  let b_bb = v(xafe.xcore.{$inst}.bb)
+  let b_out = v(xafe.xcore.{$inst}.out)
+  let b_inb = v(xafe.xcore.{$inst}.inb)
+  let b_on = v(xafe.xcore.{$inst}.on)
+  let b_offd = v(xafe.xcore.{$inst}.offd)
+  foreach d b_gi b_gi-vb b_gi-b_bt b_x b_x-b_out b_x-b_bt b_x-b_gi b_on-b_x b_on-b_bb b_gi-b_bb b_gi-cta b_inb-b_out b_inb-b_gi b_offd-b_bb
+    let s = vecmax(abs($d))
+    let gate_max_v = gate_max_v + (s - gate_max_v) * (s gt gate_max_v)
+  end
+end
+echo gate_max_v = $&gate_max_v
+.endc
+.end
