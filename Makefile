@@ -57,7 +57,8 @@ seq-check: build/rtl/seq_tb.vvp
 # ---- main job and tests -------------------------------------------------------------------
 # The main job: the whole circuit flipping a MEMS piezo at the typical corner.
 run: all
-	signoff sim signoff/sshc.toml mems_flip --corner tt_3v0_27c
+	signoff sim signoff/sshc.toml mems_flip --corner tt_3v0_27c --samples 0 --out build/run
+	python3 tools/flipfe.py build/run/spec/mems_flip/tt_3v0_27c/mems_flip.txt --each
 test: all
 	bash tools/test.sh
 clean:

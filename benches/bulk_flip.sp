@@ -41,9 +41,9 @@ set num_threads=1
 save v(vp) v(vn) v(vs) v(ctx) v(vddl) v(cond_l) v(xafe.cta) v(xafe.xcore.g1) v(xafe.xcore.g2)
 + v(xafe.xcore.g3) v(xafe.xcore.g4) v(xafe.xcore.g5) v(xafe.xcore.gsr) i(v.xafe.vprobe_ibok)
 + v(xafe.xcore.vb)
-+ v(xafe.xcore.xd1.gi) v(xafe.xcore.xd1.x) v(xafe.xcore.xd1.bt) v(xafe.xcore.xd1.bb) v(xafe.xcore.xd1.out) v(xafe.xcore.xd1.inb) v(xafe.xcore.xd1.on) v(xafe.xcore.xd1.offd)
-+ v(xafe.xcore.xd5.gi) v(xafe.xcore.xd5.x) v(xafe.xcore.xd5.bt) v(xafe.xcore.xd5.bb) v(xafe.xcore.xd5.out) v(xafe.xcore.xd5.inb) v(xafe.xcore.xd5.on) v(xafe.xcore.xd5.offd)
-+ v(xafe.xcore.xdr.gi) v(xafe.xcore.xdr.x) v(xafe.xcore.xdr.bt) v(xafe.xcore.xdr.bb) v(xafe.xcore.xdr.out) v(xafe.xcore.xdr.inb) v(xafe.xcore.xdr.on) v(xafe.xcore.xdr.offd)
++ v(xafe.xcore.xd1.gi) v(xafe.xcore.xd1.x) v(xafe.xcore.xd1.bt) v(xafe.xcore.xd1.bb) v(xafe.xcore.xd1.inb) v(xafe.xcore.xd1.on) v(xafe.xcore.xd1.offd)
++ v(xafe.xcore.xd5.gi) v(xafe.xcore.xd5.x) v(xafe.xcore.xd5.bt) v(xafe.xcore.xd5.bb) v(xafe.xcore.xd5.inb) v(xafe.xcore.xd5.on) v(xafe.xcore.xd5.offd)
++ v(xafe.xcore.xdr.gi) v(xafe.xcore.xdr.x) v(xafe.xcore.xdr.bt) v(xafe.xcore.xdr.bb) v(xafe.xcore.xdr.inb) v(xafe.xcore.xdr.on) v(xafe.xcore.xdr.offd)
 tran 5n 2.65m 1u 50n
 
 * flip record for the measurement
@@ -79,14 +79,18 @@ foreach inst xd1 xd5 xdr
   let b_x = v(xafe.xcore.{$inst}.x)
   let b_bt = v(xafe.xcore.{$inst}.bt)
   let b_bb = v(xafe.xcore.{$inst}.bb)
-  let b_out = v(xafe.xcore.{$inst}.out)
   let b_inb = v(xafe.xcore.{$inst}.inb)
   let b_on = v(xafe.xcore.{$inst}.on)
   let b_offd = v(xafe.xcore.{$inst}.offd)
-  foreach d b_gi b_gi-vb b_gi-b_bt b_x b_x-b_out b_x-b_bt b_x-b_gi b_on-b_x b_on-b_bb b_gi-b_bb b_gi-cta b_inb-b_out b_inb-b_gi b_offd-b_bb
+  foreach d b_gi b_gi-vb b_gi-b_bt b_x b_x-b_bt b_x-b_gi b_on-b_x b_on-b_bb b_gi-b_bb b_gi-cta b_inb-b_gi b_offd-b_bb
     let s = vecmax(abs($d))
     let gate_max_v = gate_max_v + (s - gate_max_v) * (s gt gate_max_v)
   end
+end
+* the drivers' outputs are the switch gates
+foreach d v(xafe.xcore.xd1.x)-g1 v(xafe.xcore.xd1.inb)-g1 v(xafe.xcore.xd5.x)-g5 v(xafe.xcore.xd5.inb)-g5 v(xafe.xcore.xdr.x)-gsr v(xafe.xcore.xdr.inb)-gsr
+  let s = vecmax(abs($d))
+  let gate_max_v = gate_max_v + (s - gate_max_v) * (s gt gate_max_v)
 end
 echo gate_max_v = $&gate_max_v
 .endc

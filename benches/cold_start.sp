@@ -42,8 +42,8 @@ echo vs_end_v = $&vs_end
 * V_S at which the ZC takes SPASS over: its gate first pulled 0.5 V under the well
 let zc_up = v(xtop.xafe.vmax) - v(xtop.xafe.spg) - 0.5
 meas tran t_alive when zc_up=0 rise=1
-meas tran vs_zc_alive_v find v(vs) at=t_alive
-echo vs_zc_alive_v = $&vs_zc_alive_v
+meas tran vs_alive find v(vs) at=t_alive
+echo vs_zc_alive_v = $&vs_alive
 
 * largest forward bias of a p+/n-well junction on the cold-start path
 let vr = v(xtop.xafe.vr)

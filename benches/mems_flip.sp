@@ -40,9 +40,9 @@ set num_threads=1
 save v(vp) v(vn) v(vs) v(xafe.cta) v(xafe.xcore.g1) v(xafe.xcore.g2) v(xafe.xcore.g3)
 + v(xafe.xcore.g4) v(xafe.xcore.g5) v(xafe.xcore.gsr) v(ctx) v(cond_l) v(flip_l) v(xafe.vr) v(xafe.spg) v(vddl) i(v.xafe.vprobe_ibok)
 + v(xafe.xcore.vb)
-+ v(xafe.xcore.xd1.gi) v(xafe.xcore.xd1.x) v(xafe.xcore.xd1.bt) v(xafe.xcore.xd1.bb) v(xafe.xcore.xd1.out) v(xafe.xcore.xd1.inb) v(xafe.xcore.xd1.on) v(xafe.xcore.xd1.offd)
-+ v(xafe.xcore.xd5.gi) v(xafe.xcore.xd5.x) v(xafe.xcore.xd5.bt) v(xafe.xcore.xd5.bb) v(xafe.xcore.xd5.out) v(xafe.xcore.xd5.inb) v(xafe.xcore.xd5.on) v(xafe.xcore.xd5.offd)
-+ v(xafe.xcore.xdr.gi) v(xafe.xcore.xdr.x) v(xafe.xcore.xdr.bt) v(xafe.xcore.xdr.bb) v(xafe.xcore.xdr.out) v(xafe.xcore.xdr.inb) v(xafe.xcore.xdr.on) v(xafe.xcore.xdr.offd)
++ v(xafe.xcore.xd1.gi) v(xafe.xcore.xd1.x) v(xafe.xcore.xd1.bt) v(xafe.xcore.xd1.bb) v(xafe.xcore.xd1.inb) v(xafe.xcore.xd1.on) v(xafe.xcore.xd1.offd)
++ v(xafe.xcore.xd5.gi) v(xafe.xcore.xd5.x) v(xafe.xcore.xd5.bt) v(xafe.xcore.xd5.bb) v(xafe.xcore.xd5.inb) v(xafe.xcore.xd5.on) v(xafe.xcore.xd5.offd)
++ v(xafe.xcore.xdr.gi) v(xafe.xcore.xdr.x) v(xafe.xcore.xdr.bt) v(xafe.xcore.xdr.bb) v(xafe.xcore.xdr.inb) v(xafe.xcore.xdr.on) v(xafe.xcore.xdr.offd)
 tran 5n 500u 1u 10n
 
 * flip record for the measurement
@@ -61,8 +61,8 @@ meas tran cond_pre find v(cond_l) at=20u
 meas tran vddl_pre find v(vddl) at=20u
 let cond_rose = cond_pre gt vddl_pre/2
 echo cond_rose = $&cond_rose
-meas tran ibias_min_na min i(v.xafe.vprobe_ibok) from=1u to=500u
-let ibias_min_na = ibias_min_na * 1e9
+meas tran ib_min min i(v.xafe.vprobe_ibok) from=1u to=500u
+let ibias_min_na = ib_min * 1e9
 echo ibias_min_na = $&ibias_min_na
 
 * gate stress: every switch, and every device of the boosted drivers that rides above V_S
@@ -78,14 +78,18 @@ foreach inst xd1 xd5 xdr
   let b_x = v(xafe.xcore.{$inst}.x)
   let b_bt = v(xafe.xcore.{$inst}.bt)
   let b_bb = v(xafe.xcore.{$inst}.bb)
-  let b_out = v(xafe.xcore.{$inst}.out)
   let b_inb = v(xafe.xcore.{$inst}.inb)
   let b_on = v(xafe.xcore.{$inst}.on)
   let b_offd = v(xafe.xcore.{$inst}.offd)
-  foreach d b_gi b_gi-vb b_gi-b_bt b_x b_x-b_out b_x-b_bt b_x-b_gi b_on-b_x b_on-b_bb b_gi-b_bb b_gi-cta b_inb-b_out b_inb-b_gi b_offd-b_bb
+  foreach d b_gi b_gi-vb b_gi-b_bt b_x b_x-b_bt b_x-b_gi b_on-b_x b_on-b_bb b_gi-b_bb b_gi-cta b_inb-b_gi b_offd-b_bb
     let s = vecmax(abs($d))
     let gate_max_v = gate_max_v + (s - gate_max_v) * (s gt gate_max_v)
   end
+end
+* the drivers' outputs are the switch gates
+foreach d v(xafe.xcore.xd1.x)-g1 v(xafe.xcore.xd1.inb)-g1 v(xafe.xcore.xd5.x)-g5 v(xafe.xcore.xd5.inb)-g5 v(xafe.xcore.xdr.x)-gsr v(xafe.xcore.xdr.inb)-gsr
+  let s = vecmax(abs($d))
+  let gate_max_v = gate_max_v + (s - gate_max_v) * (s gt gate_max_v)
 end
 echo gate_max_v = $&gate_max_v
 .endc

@@ -66,3 +66,176 @@ block was designed; they are not reproducible from the repository alone.
 :Fix: No hold check from POL and RANGE (a false path for hold only); flop-to-flop hold is met at
       ss (0.82 ns), tt (0.37 ns) and ff (0.24 ns) with the 5 % derate.
 :Run: ``make sta``.
+
+3. Switches, bank and drivers
+=============================
+
+Runs named ``sw_flip`` and ``sw_ron`` are the committed block benches; the others were hand runs in
+``build/power`` while the block was designed.
+
+3.1 Inrush pushed VN below ground (MEMS)
+----------------------------------------
+
+:Symptom: The measurement read a flip as "pn0n": VN went to -0.55 V at the start of phi_p, so S5
+          and S3 counted as on.
+:Cause: S1 and S2 closed together and C_P's inrush split across them.
+:Fix: A weak pull-up (MTOP) in the boosted driver, so the gate ramps over about 100 ns.
+:Run: ``sw_flip`` at tt.
+
+3.2 Channel charge of S3 on the floating pair
+---------------------------------------------
+
+:Symptom: Flips read as "n0pnp0p": the common mode went to -0.30 V when S3 opened, against a
+          0.30 V on-threshold.
+:Cause: S3's channel charge lands on the floating VP/VN pair.
+:Fix: S3 from 60 um to 30 um wide, a compromise with bulk settling.
+:Run: ``sw_flip`` at tt.
+
+3.3 Terminal undershoot at ss
+-----------------------------
+
+:Symptom: At the end of the last phase the terminals went to -0.155 V against a 0.202 V threshold.
+:Cause: S4/S5 gate charge kicks the floating pair.
+:Fix: Weak pull-downs in both drivers (-0.118 V now).
+:Run: ``sw_flip`` at ss_2v0_0c.
+
+3.4 Boosted V_GS short of VB, and VB pumped up
+----------------------------------------------
+
+:Symptom: The boosted V_GS was 0.83-0.96 of VB, and VB rose after each flip.
+:Cause: The slow output also drove the charge switch, which opened while the boost capacitor's top
+        plate was high and returned charge into VB.
+:Fix: A separate fast node (GI) for the charge switch, and the boost capacitor from 5 to 10 pF.
+:Run: ``sw_ron`` at the three corners.
+
+3.5 VB overshoot and clamp spread
+---------------------------------
+
+:Symptom: VB overshot by 0.1 V for about 50 us after a 2 pC draw, and the gate stress reached
+          5.49 V at ss with V_S = 3.6 V.
+:Cause: The pass device sources current but only nA sink it; the stacked-diode clamp spreads about
+        0.25 V with process.
+:Fix: 0.45 pF from VB to the pass gate; wider sense devices, which lowered VB by 0.13 V (about 2.4 V
+      at tt).
+:Run: hand runs ``vbstep`` and ``x_ss36``.
+
+3.6 Bulk inrush pushes the grounded terminal below ground
+---------------------------------------------------------
+
+:Symptom: In ``bulk_flip`` at tt the measurement refused the first flip as "pn0n": VN reached
+          -0.337 V at the start of phi_p, so S5 and S3 had 0.34 V of V_GS to their lower terminal.
+:Cause: C_P at 3.0 V dumps into CTA (470 nF at 1.5 V) through S1, SR and S2, about 11 mA at first;
+        S2's share of the path puts its drop on VN, and the 100 ns gate ramp is short against the
+        bulk time constant (0.6 us).
+:Fix: Open; the switch row and drivers are being reworked for the bulk inrush (see the README).
+:Run: ``signoff sim ... bulk_flip --corner tt_3v0_27c --samples 0``.
+
+4. Bias, SPASS and comparators
+==============================
+
+Runs named ``zc_loop``, ``bias_startup`` and ``zc_trip`` are the committed block benches; the others
+were hand runs in ``build/sense``.
+
+4.1 Model bins of long devices
+------------------------------
+
+:Symptom: "could not find a valid modelname" for nfet_g5v0d10v5 at L = 34 and 36.
+:Cause: The kit's bins stop at L = 20 in ngspice.
+:Fix: Every device at L <= 20.
+:Run: hand run ``b_tt_3.0.sp``.
+
+4.2 Bias stuck near zero, then dead at 1.3 V
+--------------------------------------------
+
+:Symptom: With the start-up injecting into one gate the core held 0.012 nA while the injector drew
+          249 nA; later, at 1.3 V and ss 0 C, the start-up node sat at 0.6 V and the bias stayed off.
+:Cause: The resistor device's gate got no current; the V_S step coupled the start-up node up through
+        junctions, and its leaker is weak at 0 C.
+:Fix: A second injector; a 100 fF MOS capacitor on the start-up node (and on the ZC's alive node).
+:Run: hand runs ``b_tt_3.0.sp`` and ``b_ss_1.3.sp``.
+
+4.3 Bias current too low at ff
+------------------------------
+
+:Symptom: 1.45 nA at ff with stacked devices.
+:Fix: Single devices (L = 11 and 16).
+:Run: hand run ``b_ff_3.6.sp``.
+
+4.4 Loop gain against phase margin
+----------------------------------
+
+:Symptom: The first cut regulated the drop to 116 mV at 18.8 uA (-13.8 dB loop gain); more gain
+          cut the 1 uA MEMS margin to 27-43 deg.
+:Cause: The mirror-output regulator's gain follows I_sense/I_d, and the loop gain at 1 uA moves
+        about 10 dB with the bias current across corners.
+:Fix: Two sense copies and MPD at L = 2: worst margin 55.9 deg (ff), drop 72-93 mV at 18.8 uA.
+:Run: ``zc_loop`` at tt and ff.
+
+4.5 Well of SPASS floating
+--------------------------
+
+:Symptom: VMAX sat 0.35 V below VR at the operating point.
+:Cause: A cross-coupled well switch cannot act while |VR - VS| is under a threshold, and the ZC's
+        pull-ups drew sense current out of the well.
+:Fix: MPW3 (gate on SPG) ties the well to VR while SPASS conducts; MNXS cuts the sense sink during
+      FLIP.
+:Run: hand runs ``op.sp`` and ``h_loop.sp``.
+
+4.6 COND falling after the reversal
+-----------------------------------
+
+:Symptom: At tt COND fell 1.66 us after the current reversed (I_P = -1.95 uA).
+:Cause: Threshold at I_b/2 and a slow comparator node; the thresholds scale with I_b, which spreads
+        3.5 times over the corners.
+:Fix: COND falls at I_d = 3 I_b and rises at 4 I_b. At ff it now falls 8.2 us early, with 9.3 uA
+      still flowing (open).
+:Run: ``zc_trip`` at ss and tt.
+
+4.7 Bench traps
+---------------
+
+:Symptom: The 1e9 H loop-breaking inductor froze the onset transient; a SIN source drove current
+          before its delay; a second COND rise that was not found voided ``zc_trip``; trapezoidal
+          ringing gave a false 1 ms settling time at ss.
+:Fix: No break in the onset case; PWL sources; rises counted by vector; ``method=gear`` in
+      ``bias_startup``.
+:Run: ``h_loop.sp``, ``zc_trip``, ``bias_startup`` at ss.
+
+5. Shifters and VDDL-good detector
+==================================
+
+Runs named ``ls_block`` and ``vddlok`` are the committed block benches; the others were hand runs
+in ``build/shift``.
+
+5.1 Thin-oxide inverter leakage
+-------------------------------
+
+:Symptom: 19.7 nA per thin inverter at ff.
+:Cause: The standard pfet_01v8 leaks at ff 70 C.
+:Fix: pfet_01v8_hvt, as the kit cells use (0.03-0.1 nA now).
+:Run: ``ls_block`` at ff_3v6_70c.
+
+5.2 Slow OKH fall after a VDDL dip
+----------------------------------
+
+:Symptom: OKH fell 22.8 us after VDDL stepped from 1.8 to 1.0 V.
+:Cause: About 230 fF of thin gates discharged by a 5 nA limited stack.
+:Fix: Smaller mirror legs and stack, a smaller first inverter: 12.0 us (still open).
+:Run: hand run ``okdelay.sp`` at tt.
+
+5.3 OKH high during cold start
+------------------------------
+
+:Symptom: OKH rose to 0.58 V (with V_S at 0.58 V) at ff.
+:Cause: The comparator node did not follow V_S before the bias was alive.
+:Fix: A larger coupling device and an off PMOS leaker: OKH at or below 69 mV at every corner.
+:Run: ``vddlok`` at ff_3v6_70c.
+
+5.4 Threshold against stack size
+--------------------------------
+
+:Symptom: A wider stack raised the rising threshold by 40 mV, to 1.573 V at ss with V_S = 3.6 V,
+          and the first sizing spread to 1.557 V over 10 mismatch seeds.
+:Cause: Narrow- and short-channel effects.
+:Fix: Sized by simulation to 0.84/5; 1.51-1.54 V over 10 seeds.
+:Run: ``vddlok`` at ss, hand mismatch runs in ``build/shift/mc``.
