@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ============================================================================
+# ideal_flip.py  ideal netlists through the flip measurement
+# ============================================================================
 """Command bench ideal_flip: the flip-efficiency measurement on the ideal lossless netlists.
 
 Runs tests/cases/ideal_mems.sp (C_T = C_P, 10 flips) and tests/cases/ideal_bulk.sp (C_T = 100 C_P,

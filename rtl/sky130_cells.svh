@@ -1,3 +1,6 @@
+// ============================================================================
+// sky130_cells.svh   port list of the kit clock gate
+// ============================================================================
 // Port declaration of the one kit cell that the sequencer instantiates by name (the clock gate),
 // as the kit's Liberty and SPICE give it, so that the RTL elaborates alone. Synthesis keeps it a
 // black box; simulation takes the kit's own model instead.

@@ -1,3 +1,6 @@
+# ============================================================================
+# test_flipfe.py tests of the flip-efficiency measurement
+# ============================================================================
 """Short tests of the flip-efficiency measurement (tools/flipfe.py) on tables with known answers."""
 import os
 import subprocess

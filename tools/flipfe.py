@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ============================================================================
+# flipfe.py      flip-efficiency and gap measurement
+# ============================================================================
 """Flip-efficiency measurement of the Hakos SSHC rectifier (product code).
 
 Definitions (architecture, section 5):

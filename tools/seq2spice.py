@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ============================================================================
+# seq2spice.py   Yosys netlist to kit-cell SPICE writer
+# ============================================================================
 """Write the synthesised sequencer (Yosys JSON) as a SPICE subcircuit of sky130_fd_sc_hd cells.
 
 Each instance's pins are written in the order of the kit cell's own .subckt line in the kit's cell
