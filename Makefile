@@ -43,10 +43,12 @@ sta: build/seq/sshc_seq.spice
 	sta -no_init -no_splash -exit flow/sta_hold.tcl | tee build/seq/sta.log
 
 # ---- sequencer RTL for d_cosim and its Icarus check ---------------------------------------
-rtl: build/rtl/sshc_seq_cosim.vvp
+rtl: build/rtl/sshc_seq_cosim.vvp build/rtl/sshc_seq_cosim3.vvp
 build/rtl/sshc_seq_cosim.vvp: rtl/sshc_seq.sv rtl/sshc_seq_cosim.sv
+build/rtl/sshc_seq_cosim3.vvp: rtl/sshc_seq.sv rtl/sshc_seq_cosim3.sv
+build/rtl/sshc_seq_cosim.vvp build/rtl/sshc_seq_cosim3.vvp:
 	@mkdir -p $(@D)
-	$(IVERILOG) -s sshc_seq_cosim -o $@ $(KIT_VLOG)/primitives.v $(KIT_VLOG)/sky130_fd_sc_hd.v $^
+	$(IVERILOG) -s $(basename $(notdir $@)) -o $@ $(KIT_VLOG)/primitives.v $(KIT_VLOG)/sky130_fd_sc_hd.v $^
 build/rtl/seq_tb.vvp: rtl/sshc_seq.sv tests/rtl/seq_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s seq_tb -o $@ $(KIT_VLOG)/primitives.v $(KIT_VLOG)/sky130_fd_sc_hd.v $^

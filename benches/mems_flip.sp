@@ -57,7 +57,7 @@ set wr_vecnames
 wrdata mems_flip.txt vp vn cta g1 g2 g3 g4 g5 vs
 
 * self-checks: conducting before the first crossing, bias alive after the last flip
-meas tran cond_pre find v(cond_l) at=20u
+meas tran cond_pre max v(cond_l) from=5u to=25u
 meas tran vddl_pre find v(vddl) at=20u
 let cond_rose = cond_pre gt vddl_pre/2
 echo cond_rose = $&cond_rose

@@ -17,8 +17,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=CTA}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=S2 W=50 L=0.5 nf=5 mult=1}
-T {50/0.5: 67 ohm at V_GS 2.0 V, ss 0 C} 540 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=S2 W=250 L=0.5 nf=25 mult=1}
+T {250/0.5: 13 ohm at ss 0 C, so the bulk inrush through S1 and SR drops under 0.1 V_S here and VN stays above -0.1 V} 540 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=VN}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=G2}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=GND}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=VP}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=G3}
 C {lab_pin.sym} 1020 30 0 0 {name=l11 lab=VN}
 C {lab_pin.sym} 1020 0 0 0 {name=l12 lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 0 0 0 {name=S4 W=50 L=0.5 nf=5 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 0 0 0 {name=S4 W=250 L=0.5 nf=25 mult=1}
 T {as S2} 1540 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 -30 0 0 {name=l13 lab=VP}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=G4}
@@ -41,8 +41,8 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l17 lab=VN}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=G5}
 C {lab_pin.sym} 2020 30 0 0 {name=l19 lab=CTA}
 C {lab_pin.sym} 2020 0 0 0 {name=l20 lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 0 0 0 {name=SR W=80 L=0.5 nf=8 mult=1}
-T {80/0.5: under 0.4 of the bulk path} 2540 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 0 0 0 {name=SR W=120 L=0.5 nf=12 mult=1}
+T {120/0.5: 0.35-0.37 of the bulk path with the wide S2, which keeps CTA and the boosted gates low in the inrush} 2540 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 -30 0 0 {name=l21 lab=CTX}
 C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=GSR}
 C {lab_pin.sym} 2520 30 0 0 {name=l23 lab=CTA}

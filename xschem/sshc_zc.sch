@@ -74,26 +74,26 @@ C {lab_pin.sym} 1620 270 0 0 {name=l42 lab=SPG}
 C {lab_pin.sym} 1580 240 0 0 {name=l43 lab=SPG}
 C {lab_pin.sym} 1620 240 0 0 {name=l44 lab=VMAX}
 T {SPASS mirror diode, I_d = 2 I_sense - I_src; L = 2 keeps the 1 uA loop gain under 17 dB} 1640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 240 0 0 {name=MPDC W=0.42 L=2 nf=1 mult=4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 240 0 0 {name=MPDC W=0.42 L=2 nf=1 mult=16}
 C {lab_pin.sym} 2020 210 0 0 {name=l45 lab=VR}
 C {lab_pin.sym} 2020 270 0 0 {name=l46 lab=C}
 C {lab_pin.sym} 1980 240 0 0 {name=l47 lab=SPG}
 C {lab_pin.sym} 2020 240 0 0 {name=l48 lab=VMAX}
-T {4 I_d for COND: four times the slew on C} 2040 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=MNTH W=1 L=4 nf=1 mult=12}
-C {lab_pin.sym} 20 450 0 0 {name=l49 lab=C}
+T {16 I_d into C: the fall delay goes as 1 / sqrt(copies), and more copies load SPG (pm 51.5 deg at ff)} 2040 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=MNTH W=1 L=4 nf=1 mult=32}
+C {lab_pin.sym} 20 450 0 0 {name=l49 lab=T}
 C {lab_pin.sym} 20 510 0 0 {name=l50 lab=GND}
 C {lab_pin.sym} -20 480 0 0 {name=l51 lab=IB}
 C {lab_pin.sym} 20 480 0 0 {name=l52 lab=GND}
-T {fall at I_d = 3 I_b: COND must fall ahead of the crossing at ss, where I_b is least} 40 520 0 0 0.2 0.2 {}
+T {fall at I_d = 2 I_b: least that keeps the fall ahead of the crossing at ss, where C_P still discharges 0.8 uA into SPASS at zero I_P} 40 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 480 0 0 {name=MNH W=1 L=4 nf=1 mult=4}
 C {lab_pin.sym} 420 450 0 0 {name=l53 lab=H}
 C {lab_pin.sym} 420 510 0 0 {name=l54 lab=GND}
 C {lab_pin.sym} 380 480 0 0 {name=l55 lab=IB}
 C {lab_pin.sym} 420 480 0 0 {name=l56 lab=GND}
-T {hysteresis: rise at I_d = 4 I_b} 440 520 0 0 0.2 0.2 {}
+T {hysteresis: rise at I_d = 2.25 I_b, above 2.5 I_b the rise at ff takes over 2 us} 440 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 480 0 0 {name=MNHS W=1 L=0.5 nf=1 mult=1}
-C {lab_pin.sym} 820 450 0 0 {name=l57 lab=C}
+C {lab_pin.sym} 820 450 0 0 {name=l57 lab=T}
 C {lab_pin.sym} 820 510 0 0 {name=l58 lab=H}
 C {lab_pin.sym} 780 480 0 0 {name=l59 lab=CB}
 C {lab_pin.sym} 820 480 0 0 {name=l60 lab=GND}
@@ -116,6 +116,12 @@ C {lab_pin.sym} 2020 510 0 0 {name=l70 lab=GND}
 C {lab_pin.sym} 1980 480 0 0 {name=l71 lab=C}
 C {lab_pin.sym} 2020 480 0 0 {name=l72 lab=GND}
 T {long L also limits the crowbar current} 2040 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 480 0 0 {name=MNTC W=1 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 2420 450 0 0 {name=l137 lab=C}
+C {lab_pin.sym} 2420 510 0 0 {name=l138 lab=T}
+C {lab_pin.sym} 2380 480 0 0 {name=l139 lab=VS}
+C {lab_pin.sym} 2420 480 0 0 {name=l140 lab=GND}
+T {cascode: without it the swing of C couples through the sinks' Cgd into IB and cuts I_b by half as COND falls} 2440 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 720 0 0 {name=MPC2 W=1 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 20 690 0 0 {name=l73 lab=VS}
 C {lab_pin.sym} 20 750 0 0 {name=l74 lab=COND}
