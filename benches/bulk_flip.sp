@@ -7,9 +7,11 @@ Bulk flip: whole circuit, two flips from near steady state
 .param vdd = 3.0
 .param vddl = 1.8
 
-* ---- piezo: conducting, crossings at 100 us and 2.6 ms --------------------------------------
+* ---- piezo: conducting, crossings at 420 us and 2.92 ms -------------------------------------
+* The lead-in starts at about 8.7 uA, because the ZC drops COND a few microamps ahead of the
+* crossing and the sequencer arms only if COND is still high after its 32-clock blanking.
 .param vct = {0.4975 * vdd}
-ip   vn vp dc 0 sin(0 17.7u 200 0 0 172.8)
+ip   vn vp dc 0 sin(0 17.7u 200 0 0 149.76)
 cp   vp vn 4.7n
 rp   vp vn 10meg
 
@@ -44,7 +46,7 @@ save v(vp) v(vn) v(vs) v(ctx) v(vddl) v(cond_l) v(xafe.cta) v(xafe.xcore.g1) v(x
 + v(xafe.xcore.xd1.gi) v(xafe.xcore.xd1.x) v(xafe.xcore.xd1.bt) v(xafe.xcore.xd1.bb) v(xafe.xcore.xd1.inb) v(xafe.xcore.xd1.on) v(xafe.xcore.xd1.offd)
 + v(xafe.xcore.xd5.gi) v(xafe.xcore.xd5.x) v(xafe.xcore.xd5.bt) v(xafe.xcore.xd5.bb) v(xafe.xcore.xd5.inb) v(xafe.xcore.xd5.on) v(xafe.xcore.xd5.offd)
 + v(xafe.xcore.xdr.gi) v(xafe.xcore.xdr.x) v(xafe.xcore.xdr.bt) v(xafe.xcore.xdr.bb) v(xafe.xcore.xdr.inb) v(xafe.xcore.xdr.on) v(xafe.xcore.xdr.offd)
-tran 5n 2.65m 1u 50n
+tran 5n 2.95m 1u 50n
 
 * flip record for the measurement
 let g1 = v(xafe.xcore.g1)
@@ -58,11 +60,11 @@ set wr_vecnames
 wrdata bulk_flip.txt vp vn cta g1 g2 g3 g4 g5 vs
 
 * self-checks: conducting before the first crossing, bias alive throughout
-meas tran cond_pre max v(cond_l) from=5u to=100u
+meas tran cond_pre max v(cond_l) from=5u to=420u
 meas tran vddl_pre find v(vddl) at=50u
 let cond_rose = cond_pre gt vddl_pre/2
 echo cond_rose = $&cond_rose
-meas tran ib_min min i(v.xafe.vprobe_ibok) from=5u to=2.65m
+meas tran ib_min min i(v.xafe.vprobe_ibok) from=5u to=2.95m
 let ibias_min_na = 1e9 * ib_min
 echo ibias_min_na = $&ibias_min_na
 
