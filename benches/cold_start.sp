@@ -45,14 +45,19 @@ meas tran t_alive when zc_up=0 rise=1
 meas tran vs_alive find v(vs) at=t_alive
 echo vs_zc_alive_v = $&vs_alive
 
-* largest forward bias of a p+/n-well junction on the cold-start path
+* largest forward bias of a p+/n-well junction on the cold-start path: the bridge PMOS
+* (wells at VR) and SPASS (well on VMAX)
 let vr = v(xtop.xafe.vr)
 let vmax = v(xtop.xafe.vmax)
-let pwell_fwd_max_v = 0
-foreach d vp-vr vn-vr vr-vmax vs-vmax
-  let s = vecmax($d)
-  let pwell_fwd_max_v = pwell_fwd_max_v + (s - pwell_fwd_max_v) * (s gt pwell_fwd_max_v)
-end
+let s1 = vecmax(vp - vr)
+let s2 = vecmax(vn - vr)
+let pwell_bridge_v = s1 + (s2 - s1) * (s2 gt s1)
+let s1 = vecmax(vr - vmax)
+let s2 = vecmax(vs - vmax)
+let pwell_spass_v = s1 + (s2 - s1) * (s2 gt s1)
+let pwell_fwd_max_v = pwell_bridge_v + (pwell_spass_v - pwell_bridge_v) * (pwell_spass_v gt pwell_bridge_v)
+echo pwell_bridge_v = $&pwell_bridge_v
+echo pwell_spass_v = $&pwell_spass_v
 echo pwell_fwd_max_v = $&pwell_fwd_max_v
 .endc
 .end

@@ -160,4 +160,43 @@ or its run is not built yet, and the item stands in ``signoff/pending``.
 2. Status of the runs
 =====================
 
-Figures are in the README's results table with the run that made each.
+The runs that cover the findings gave the figures below, all on the schematic. "CI" is the sign-off run of a
+clean clone; "sim" is one ``signoff sim`` run of the bench at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Id
+     - Figure
+     - Run
+   * - R1
+     - Cold start to 2.0 V in 3.24 ms (tt), 3.34 ms (ss), 3.20 ms (ff); the ZC takes SPASS over at
+       0.97, 1.08 and 0.80 V. The largest p+/n-well forward bias is 0.48 V (tt and ss) and 0.39 V
+       (ff), at SPASS's well, over the project's 0.4 V row: open.
+     - ``cold_start``, sim (signoff refuses the deck in CI, listed as a tool row)
+   * - R2, R7, R9
+     - ``mems_flip`` fails itself unless COND rose before the first crossing and the bias current
+       stays above 5 nA; both checks held at the three corners. Quiescent 0.244 uA after two
+       flips. Bias start-up met at every corner (6.2 nA and 21.7 us at ss, the worst).
+     - ``mems_flip``, ``quiescent``, ``bias_startup``, CI
+   * - R5, D2
+     - Bulk flips from near steady state: 0.489 and 0.487 at tt, order correct; the switch row's
+       bulk path is 81-106 ohm with SR at 0.35-0.37 of it.
+     - ``bulk_flip`` sim; ``sw_ron``
+   * - R6, C4
+     - MEMS flip efficiency 0.331, 0.353 and 0.313 at tt, ss and ff with 470 nF fitted on CTX.
+     - ``mems_flip``, CI
+   * - R8
+     - One ``mems_flip`` in 2 min 38 s; the whole CI run in 29 min.
+     - ``mems_flip`` sim, CI
+   * - C1, D1, D3
+     - Loop phase margin 61.8, 80.7 and 51.5 deg (worst of the four loads); the drop is held at
+       71-93 mV at 18.8 uA, above the planned 40 mV, and the loop gain stays under 0 dB at high
+       current. The onset transient keeps the drop at 71-92 mV after blanking. Mismatch: 5 of 20
+       samples at ss met; the rest fail on the bias current's spread (open).
+     - ``zc_loop``, ``mems_flip`` mismatch, CI
+   * - C3
+     - Largest gate voltage of any switch or boosted-driver device: 4.50 V (tt), 3.32 V (ss),
+       4.73 V (ff, V_S = 3.6 V).
+     - ``mems_flip``, CI

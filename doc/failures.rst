@@ -127,8 +127,11 @@ Runs named ``sw_flip`` and ``sw_ron`` are the committed block benches; the other
 :Cause: C_P at 3.0 V dumps into CTA (470 nF at 1.5 V) through S1, SR and S2, about 11 mA at first;
         S2's share of the path puts its drop on VN, and the 100 ns gate ramp is short against the
         bulk time constant (0.6 us).
-:Fix: Open; the switch row and drivers are being reworked for the bulk inrush (see the README).
-:Run: ``signoff sim ... bulk_flip --corner tt_3v0_27c --samples 0``.
+:Fix: S2 and S4 from 50 to 250 um, so their share of the path drop stays near 0.13 even at ss;
+      SR from 80 to 120 um to keep its share of the bulk path under 0.4 (0.35-0.37). ``sw_bulk``
+      then shows VN and VP no lower than -0.095 V at every corner and both crossings.
+:Run: ``signoff sim ... bulk_flip --corner tt_3v0_27c --samples 0``; ``sw_bulk`` and ``sw_ron`` at
+      the three corners.
 
 4. Bias, SPASS and comparators
 ==============================
@@ -175,7 +178,7 @@ were hand runs in ``build/sense``.
 --------------------------
 
 :Symptom: VMAX sat 0.35 V below VR at the operating point.
-:Cause: A cross-coupled well switch cannot act while |VR - VS| is under a threshold, and the ZC's
+:Cause: A cross-coupled well switch cannot act while the difference of VR and VS is under a threshold, and the ZC's
         pull-ups drew sense current out of the well.
 :Fix: MPW3 (gate on SPG) ties the well to VR while SPASS conducts; MNXS cuts the sense sink during
       FLIP.
@@ -239,3 +242,70 @@ in ``build/shift``.
 :Cause: Narrow- and short-channel effects.
 :Fix: Sized by simulation to 0.84/5; 1.51-1.54 V over 10 seeds.
 :Run: ``vddlok`` at ss, hand mismatch runs in ``build/shift/mc``.
+
+6. Whole circuit and its benches
+================================
+
+6.1 Gate-stress list named a port as an inner node
+--------------------------------------------------
+
+:Symptom: Every ``mems_flip`` run in the first full sign-off run gave no value ("RHS
+          v(xafe.xcore.xd1.out) invalid"), so ``mems_fe_typical`` could not be judged.
+:Cause: OUT is a port of the boosted driver; from the top its node is the switch gate (g1, g5, gsr).
+        The deck had been changed after its last test run.
+:Fix: The driver terms use the switch gates; every deck change is run once before it is
+      committed.
+:Run: ``bash .ci/run`` on a clean clone (first full run).
+
+6.2 COND self-check sampled too late at ff
+------------------------------------------
+
+:Symptom: ``mems_flip`` at ff_3v6_70c printed fe = 0: its check found COND low at 20 us.
+:Cause: At ff the ZC drops COND about 6 us before the crossing at 25 us, so the sample at 20 us
+        fell after COND's legitimate fall.
+:Fix: The check takes COND's maximum over the whole lead-in (5 us to the first crossing).
+:Run: ``signoff sim signoff/sshc.toml mems_flip --corner ff_3v6_70c --samples 0`` (fe 0.313 after).
+
+6.3 Bulk lead-in too short for the ZC's COND threshold
+------------------------------------------------------
+
+:Symptom: ``bulk_flip`` and the bulk cases of ``gap`` found no flip when conduction started 70 or
+          100 us before the crossing (1.5 to 2.2 uA).
+:Cause: The ZC's COND thresholds are multiples of the bias current; with 4.7 nF on VR, COND falls
+        at a few microamps, and a lead-in that starts there never raises COND, so the sequencer never
+        arms. In the whole circuit at tt the bulk flip then comes about 190 us before the crossing.
+:Fix: The bulk benches start at about 8.7 uA (420 us before the crossing). The early bulk flip is
+      open: COND thresholds that do not follow the bias current need a redesigned bias (see 6.5).
+:Run: ``signoff sim ... bulk_flip --corner tt_3v0_27c --samples 0``; ``build/shift/bulkdiag2.sp``.
+
+6.4 d_cosim runs once in an ngspice process
+-------------------------------------------
+
+:Symptom: In a deck that ran its cases one after another (``alterparam`` and ``reset``), every case
+          after the first got no flip, with "mismatched XSPICE/co-simulator input counts: 7/0"; a
+          second d_cosim instance in the same deck printed "This VVP simulation has already run and
+          can not be reused".
+:Cause: The Icarus engine behind d_cosim is started once for each ngspice process.
+:Fix: ``gap`` runs its three cases side by side in one transient, with one d_cosim instance that
+      holds three sequencers (``rtl/sshc_seq_cosim3.sv``); ``bulk_flip`` takes both flips from one
+      record.
+:Run: first ``gap`` runs in ``build/shift``; ``bulk_flip`` with two runs.
+
+6.5 Mismatch at ss: samples with no flip
+----------------------------------------
+
+:Symptom: 6 of the 20 fixed-seed ``mems_flip`` samples at ss_2v0_0c found no flip.
+:Cause: The self-biased reference holds a triode device in weak inversion, where its current is
+        poorly defined: over 10 mismatch samples at ss the bias current spread from 0.15 to 22 nA,
+        and the ZC's alive detector then holds SPASS off or its thresholds move far.
+:Fix: Open (corners issue): a reference whose current is set by a resistor or a device in strong
+      inversion, then the ZC thresholds against it.
+:Run: ``bash .ci/run`` (row ``mc_mems_fe``); ``zc_trip`` and ``bias_startup`` with ``--samples 10``.
+
+6.6 Run times
+-------------
+
+One ``mems_flip`` (500 us, 10 flips, RTL sequencer in d_cosim, one thread) takes 2 min 38 s at tt
+and 2 min 53 s at ff; ``bulk_flip`` (2.95 ms) 6 min; ``gap`` (three circuits, 460 us) 14 min;
+``quiescent`` 15 min; ``cold_start`` about 3.5 min of CPU. These are wall times on a shared
+machine, from ``signoff sim`` runs.

@@ -23,7 +23,35 @@ Every figure below comes from the schematic (xschem leaves with junction areas a
 hand-written SPICE above them), at the typical corner tt_3v0_27c unless stated, and from the run named beside it.
 No block is drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+The table below gives each row of the specification that has a transistor bench, and the figures of the
+whole-circuit benches that serve the later model. "CI" is `signoff run signoff/sshc.toml` on a clean clone;
+"sim" is `signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0`.
+
+| figure | tt_3v0_27c | ss_2v0_0c | ff_3v6_70c | limit | run |
+|---|---|---|---|---|---|
+| MEMS flip efficiency, worse of flips 9 and 10 (`mems_flip.fe`) | 0.331 | 0.353 | 0.313 | >= 0.28 | CI |
+| MEMS flips, order correct (`flips`, `order_ok`) | 10, 1 | 10, 1 | 10, 1 | 10, 1 | CI |
+| largest gate voltage of any switch or boosted-driver device (`gate_max_v`) | 4.50 V | 3.32 V | 4.73 V | <= 5.5 V | CI |
+| least gap between phases at the switch gates (`gap.min_gap_ns`) | 489.6 ns | 482.6 ns | 490.6 ns | >= 5 ns | CI |
+| quiescent current, V_S and VDDL (`quiescent.iq_ua`) | 0.244 uA | | | <= 1 uA | CI |
+| cold start to 2.0 V, 10 nF (`cold_start.t_2v0_ms`) | 3.24 ms | 3.34 ms | 3.20 ms | <= 6 ms | sim |
+| V_S at which the ZC takes SPASS over (`vs_zc_alive_v`) | 0.97 V | 1.08 V | 0.80 V | | sim |
+| largest p+/n-well forward bias in cold start (`pwell_fwd_max_v`) | 0.48 V | 0.48 V | 0.39 V | <= 0.4 V (own row) | sim |
+| bias current after start-up, worst ramp (`bias_startup.ibias_na`) | 13.8 nA | 6.2 nA | 21.8 nA | >= 5 nA | CI |
+| bias settling, worst ramp (`bias_startup.t_settle_us`) | 9.2 us | 21.7 us | 6.7 us | <= 200 us | CI |
+| phase margin of the ZC loop, worst of four loads (`zc_loop.pm_deg`) | 61.8 deg | 80.7 deg | 51.5 deg | >= 45 deg | CI |
+| bulk flip efficiency, flip 1 and flip 2 from near steady state (`bulk_flip`) | 0.489, 0.487 | | | model row later | sim |
+| MEMS mismatch, 20 fixed seeds (`mc_phase_order`, `mc_mems_fe`) | | 5 of 20 met | | order 1, fe >= 0.25 | CI |
+| ideal MEMS and bulk flip efficiency (`ideal_flip`) | 0.333333, 0.497318 | | | 1/3, 100/201 +- 0.005 | CI |
+
+Of the 20 mismatch samples, 11 flipped in order with flip efficiency 0.357 to 0.378 but failed the bench's own
+bias-alive check (bias current under 5 nA), and 4 found no flip; the cause, a reference current that spreads from
+0.15 to 22 nA in mismatch, is open and listed in `signoff/pending` with every other unmet row. The regulated drop
+of SPASS at 18.8 uA is 71 to 93 mV against the planned 40 mV, and at high current the ZC loop's gain stays under
+0 dB (no crossover, printed as 180 deg). One `mems_flip` run (500 us, RTL sequencer) takes 2 min 38 s at tt on
+one thread; the whole CI run took 29 min on 8 shared cores. The sequencer synthesises to 117 kit cells
+(1186 um2). Not yet built: the real-number model, the logic bench and reset test, the OpenROAD flow, the restart
+timer, the drawn core and the planted faults of circuits, layout and logic.
 
 ## 2. Two commands on a fresh machine
 
