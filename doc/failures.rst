@@ -298,11 +298,39 @@ in ``build/shift``.
 :Cause: The self-biased reference holds a triode device in weak inversion, where its current is
         poorly defined: over 10 mismatch samples at ss the bias current spread from 0.15 to 22 nA,
         and the ZC's alive detector then holds SPASS off or its thresholds move far.
-:Fix: Open (corners issue): a reference whose current is set by a resistor or a device in strong
-      inversion, then the ZC thresholds against it.
+:Fix: Open (corners issue). A first attempt is described in 6.6: it met every mismatch sample but
+      broke the bulk range at ff, and was reverted.
 :Run: ``bash .ci/run`` (row ``mc_mems_fe``); ``zc_trip`` and ``bias_startup`` with ``--samples 10``.
 
-6.6 Run times
+6.6 Beta-multiplier reference: mismatch met, bulk at ff lost (attempt 1, reverted)
+------------------------------------------------------------------------------------
+
+The reference was rebuilt as a beta multiplier (MN1, W = 4, L = 16, against eight MN2, about 82 mV
+across ten res_high_po_0p35 strips of 750 um, 8.3 Mohm; PMOS mirrors W = 2, L = 16; start-up that
+senses the zero-current state) and the ZC's COND fall moved to 3.25 I_b (MNTH 52 units). Commit
+18e72f1 holds it. Its bias current was 9.1-15.1 nA over the corners and 7.9-9.3 nA over 10 ss
+mismatch samples, and all 20 fixed-seed ``mems_flip`` samples at ss_2v0_0c met both mismatch rows
+(fe 0.339-0.346, order correct), with mems_fe 0.327 (tt), 0.343 (ss), 0.310 (ff) and quiescent
+0.195 uA. But at ff_3v6_70c the bulk cases of ``gap`` never raised COND from the 8.7 uA lead-in, so
+``non_overlap_gap``, met before, gave no value there, and the change was reverted (commit 99ba49a).
+The bulk lead-in must start at a higher current, or the COND thresholds must sit lower at ff,
+before it can come back.
+
+:Symptom: The first beta multiplier gave 18.9 nA at tt instead of 10 nA, and its current rises
+          20-25 % from V_S = 1.4 to 3.6 V; with the fall threshold at 2 I_b, COND fell only 0.24 us
+          before the reversal at ss, and at 2.75 I_b one of 10 ss samples fell after it; at 3.75 I_b
+          one sample never rose.
+:Cause: DIBL and moderate inversion of MN2 put about 84 mV, not U_T ln 8, across the resistor; the
+        COND rise delay grows steeply with the threshold.
+:Fix: 750 um resistor strips (about 20 % more current, so the lowest mismatch sample stays 7.2 nA
+      above the benches' 5 nA check); threshold at 3.25 I_b. Still open in that attempt: COND fell
+      5.3 us (tt) and 7.0 us (ff) before the reversal, the ZC's rise delay was 2.4-3.9 us against
+      its 2 us budget, and the bias drew 106 nA at ff against 100 nA.
+:Run: ``signoff sim`` runs of ``bias_startup``, ``zc_trip`` (``--samples 10``) and ``mems_flip``
+      (``--samples 5``) in ``build/sense``; ``bash .ci/run`` on a clean clone of 18e72f1 (gap at
+      ff_3v6_70c: "case bp did not conduct before its crossing", no value).
+
+6.7 Run times
 -------------
 
 One ``mems_flip`` (500 us, 10 flips, RTL sequencer in d_cosim, one thread) takes 2 min 38 s at tt
