@@ -1,11 +1,8 @@
 # ============================================================================
 # flip_post.tcl   flip benches: measurement and self-checks
 # ============================================================================
-# usage: tclsh benches/flip_post.tcl FLIPS TABLE [TABLE ...]
-# Runs the flip-efficiency measurement on each TABLE in $SIGNOFF_DIR, FLIPS flips each. With one
-# table its figures are printed as they are; with several, each table's fe is printed under the
-# table's name, and fe, flips and order_ok cover them all. A run that was not conducting before
-# its first crossing, or whose bias current fell under 5 nA, prints fe = 0 so that it misses its row.
+# A run whose self-checks failed (COND never rose, or the bias current fell under 5 nA)
+# prints fe = 0, so that it misses its row instead of passing on a good-looking flip.
 
 if {[llength $argv] < 2} {
     puts stderr "usage: flip_post.tcl FLIPS TABLE \[TABLE ...\]"
