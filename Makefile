@@ -15,8 +15,8 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist seq rtl seq-check run test clean
-all: netlist seq rtl
+.PHONY: all netlist seq rtl layout seq-check run test clean
+all: netlist seq rtl layout
 
 # ---- leaf netlists ------------------------------------------------------------------------
 netlist: $(NETLISTS)
@@ -55,6 +55,24 @@ build/rtl/seq_tb.vvp: rtl/sshc_seq.sv tests/rtl/seq_tb.sv
 seq-check: build/rtl/seq_tb.vvp
 	vvp -n $< | tee build/rtl/seq_tb.log
 	@grep -q '^[0-9]* passed, 0 failed' build/rtl/seq_tb.log
+
+# ---- drawn switch core ----------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := sshc_lsup sshc_drv sshc_bootdrv sshc_vbgen sshc_sw sshc_ctbank
+
+layout: build/layout/sshc_core.mag build/core/sshc_core.spice
+build/layout/sshc_core.mag: layout/sshc_core.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $(@D)/*.gds # Magic would load and add to the cells of the last run
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) >magic.log 2>&1
+	@test -s $@ || { echo "layout: Magic wrote no sshc_core.mag, see build/layout/magic.log"; exit 1; }
+
+# LVS schematic: the leaves and the core in one file. Wire-load estimates are ideal
+# capacitors, which LVS refuses, so they are dropped here.
+build/core/sshc_core.spice: spice/sshc_core.spice $(addprefix build/xschem/,$(addsuffix .spice,$(CORE_LEAVES)))
+	@mkdir -p $(@D)
+	{ for leaf in $(CORE_LEAVES); do grep -v '^C' build/xschem/$$leaf.spice; echo; done; \
+	  grep -v -i '^\.include\|^cw_' $<; } >$@
 
 # ---- main job and tests -------------------------------------------------------------------
 # The main job: the whole circuit flipping a MEMS piezo at the typical corner.
