@@ -29,17 +29,20 @@ rok   okh_s okh 1k
 ib    vs ibvb 10n
 
 * ---- phase inputs: 300 ohm sources, 1 ns edges, one 500 ns clock apart -----------------------
-* MEMS P,0,N from 20 us and N,0,P from 26 us; bulk P,0,N from 32 us and N,0,P from 38 us,
-* with SR high from a clock before the first phase to the start of the last.
+* MEMS P,0,N from 20 us and N,0,P from 26 us, bulk P,0,N from 32 us and N,0,P from 38 us.
+* Bulk phases last one clock here instead of the sequencer's 16 (8 us), to keep the run
+* short. SR and FLIP rise a clock before a bulk flip's first phase and fall after the gap
+* that follows its last, as the sequencer drives them.
 .param e = 1n
-vpp  sp 0 pwl(0 0 20u 0 {20u+e} {vddl} 20.5u {vddl} {20.5u+e} 0 30u 0 {30u+e} {vddl} 30.5u {vddl} {30.5u+e} 0
-+                32u 0 {32u+e} {vddl} 32.5u {vddl} {32.5u+e} 0 42u 0 {42u+e} {vddl} 42.5u {vddl} {42.5u+e} 0)
-vp0  s0 0 pwl(0 0 21u 0 {21u+e} {vddl} 21.5u {vddl} {21.5u+e} 0 28u 0 {28u+e} {vddl} 28.5u {vddl} {28.5u+e} 0
-+                33u 0 {33u+e} {vddl} 33.5u {vddl} {33.5u+e} 0 40u 0 {40u+e} {vddl} 40.5u {vddl} {40.5u+e} 0)
+vpp  sp 0 pwl(0 0 20u 0 {20u+e} {vddl} 20.5u {vddl} {20.5u+e} 0 28u 0 {28u+e} {vddl} 28.5u {vddl} {28.5u+e} 0
++                32u 0 {32u+e} {vddl} 32.5u {vddl} {32.5u+e} 0 40u 0 {40u+e} {vddl} 40.5u {vddl} {40.5u+e} 0)
+vp0  s0 0 pwl(0 0 21u 0 {21u+e} {vddl} 21.5u {vddl} {21.5u+e} 0 27u 0 {27u+e} {vddl} 27.5u {vddl} {27.5u+e} 0
++                33u 0 {33u+e} {vddl} 33.5u {vddl} {33.5u+e} 0 39u 0 {39u+e} {vddl} 39.5u {vddl} {39.5u+e} 0)
 vpn  sn 0 pwl(0 0 22u 0 {22u+e} {vddl} 22.5u {vddl} {22.5u+e} 0 26u 0 {26u+e} {vddl} 26.5u {vddl} {26.5u+e} 0
 +                34u 0 {34u+e} {vddl} 34.5u {vddl} {34.5u+e} 0 38u 0 {38u+e} {vddl} 38.5u {vddl} {38.5u+e} 0)
-vsr  ss 0 pwl(0 0 31.5u 0 {31.5u+e} {vddl} 34u {vddl} {34u+e} 0 37.5u 0 {37.5u+e} {vddl} 42u {vddl} {42u+e} 0)
-vfl  sf 0 pwl(0 0 19u 0 {19u+e} {vddl} 23u {vddl} {23u+e} 0 25u 0 {25u+e} {vddl} 29u {vddl} {29u+e} 0)
+vsr  ss 0 pwl(0 0 31.5u 0 {31.5u+e} {vddl} 35u {vddl} {35u+e} 0 37.5u 0 {37.5u+e} {vddl} 41u {vddl} {41u+e} 0)
+vfl  sf 0 pwl(0 0 19u 0 {19u+e} {vddl} 23u {vddl} {23u+e} 0 25u 0 {25u+e} {vddl} 29u {vddl} {29u+e} 0
++                31.5u 0 {31.5u+e} {vddl} 35u {vddl} {35u+e} 0 37.5u 0 {37.5u+e} {vddl} 41u {vddl} {41u+e} 0)
 rpp  sp phi_p 300
 rp0  s0 phi_0 300
 rpn  sn phi_n 300
@@ -170,9 +173,9 @@ let s2 = -1
 let s3 = -1
 let s4 = -1
 meas tran s1 when onsr=$&vth rise=1 from=31.4u to=32u
-meas tran s2 when onsr=$&vth fall=1 from=33.9u to=35u
+meas tran s2 when onsr=$&vth fall=1 from=34.9u to=36u
 meas tran s3 when onsr=$&vth rise=1 from=37.4u to=38u
-meas tran s4 when onsr=$&vth fall=1 from=39.9u to=41u
+meas tran s4 when onsr=$&vth fall=1 from=40.9u to=42u
 if s1 lt 0 or s2 lt 0 or s3 lt 0 or s4 lt 0
   let worst = -1
 end

@@ -49,14 +49,6 @@ proc shapes {cell} {
     return $shapes
 }
 
-proc place {name gencell x y args} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$gencell {*}$args]
-    select top cell
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-    return $cell
-}
-
 proc centers {shapes pattern} {
     set list {}
     dict for {layer rects} $shapes {
@@ -69,12 +61,11 @@ proc centers {shapes pattern} {
     return [lsort -real -index 0 $list]
 }
 
-# Extent of every layer of a generated cell, wells included.
-proc extent {shapes} {
+# extent of the given layers
+proc bounds {shapes layers} {
     set box {1e9 1e9 -1e9 -1e9}
-    dict for {layer rects} $shapes {
-        if {$layer in {bbox properties}} continue
-        foreach r $rects {
+    foreach layer $layers {
+        foreach r [dict get $shapes $layer] {
             lassign $r x1 y1 x2 y2
             lassign $box a b c d
             set box [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
@@ -83,17 +74,17 @@ proc extent {shapes} {
     return $box
 }
 
+# extent of every layer, wells included
+proc extent {shapes} {
+    return [bounds $shapes [lsearch -all -inline -not -regexp [dict keys $shapes] {^(bbox|properties)$}]]
+}
+
 # ---- one leaf: a row of devices under and over a metal3 channel ---------------------------------
 # Sources, drains and rings reach tracks above the row on metal2, gates reach tracks
 # below it, and a net with both kinds of track is joined at the left end.
 set pitch 0.8
 
-proc mos {type w l nf} {
-    set hv [expr {[string match *_g5v0d10v5 $type] ? 1 : 0}]
-    return [list $type w $w l $l nf $nf topc 0 botc 1 viagt 100 guard 1]
-}
-
-proc leaf {cell devices {caps {}}} {
+proc leaf {cell devices} {
     global pitch
     load $cell -silent
     select top cell
@@ -158,6 +149,8 @@ proc leaf {cell devices {caps {}}} {
         set lastwell $well
     }
     set right [expr {$x + 1.0}]
+    set posts {}
+    foreach st $stubs { lappend posts [lindex $st 2] }
 
     # tracks
     foreach st $stubs {
@@ -191,67 +184,101 @@ proc leaf {cell devices {caps {}}} {
         rect metal2 [expr {$jx - 0.13}] $y1 [expr {$jx + 0.13}] $y2
         via2 $jx $y1
         via2 $jx $y2
+        lappend posts $jx
         set jx [expr {$jx + $pitch}]
     }
     dict for {key ty} $ytrack {
         rect metal3 0 [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
     }
-    return [list $right $ytrack]
+    return [list $right $ytrack $posts]
 }
 
 # ---- MIM capacitors ------------------------------------------------------------------------------
-# A pair stacks an m3_2 on an m3_1: metal3 and metal5 are net a, metal4 is net b. The
-# m3_2 sits 1.5 um to the left, clear of the m3_1's own via3 to its bottom plate, and
-# its contact is cut to 80 % to stay inside the m3_1's (cap2m.8).
-proc mim {name x y size {stack 1}} {
+# A pair stacks an m3_2 on an m3_1, with metal3 and metal5 on net a and metal4 on net b.
+# The m3_2 is mirrored, so that its via4 strip and metal4 plate stay clear of the m3_1's
+# via3 strip on the right. Its cap ends on the right edge of the m3_1's contact, because
+# cap2m.8 wants that contact inside the upper cap and cap2m.11 keeps the cap 1.34 um from
+# the strip's metal4 (0.02 um to spare).
+proc pair {size stack} {
     set lower [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
-    select top cell
-    getcell $lower child 0 0 parent [um $x] [um $y]
-    identify ${name}a
-    set box [dict get [shapes $lower] bbox]
+    set shapes [shapes $lower]
+    set cap [bounds $shapes {mimcap mimcapcontact}]
+    set contact [bounds $shapes mimcapcontact]
+    set geometry [dict create lower $lower cap $cap contact $contact box [extent $shapes]]
     if {$stack} {
-        set upper [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 w $size l $size ccov 80]
-        select top cell
-        getcell $upper child 0 0 parent [um [expr {$x - 1.5}]] [um $y]
-        identify ${name}b
-        lassign [extent [shapes $upper]] x1 y1 x2 y2
-        lassign $box a1 b1 a2 b2
-        set box [list [expr {$x1 - 1.5}] [expr {min($y1, $b1)}] [expr {max($x2 - 1.5, $a2)}] [expr {max($y2, $b2)}]]
+        set upper [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 w $size l $size]
+        set shapes [shapes $upper]
+        lassign [bounds $shapes {mimcap2 mimcap2contact}] u1 v1 u2 v2
+        set dx [expr {[lindex $contact 2] + $u1}]
+        set dy [expr {([lindex $cap 1] + [lindex $cap 3] - $v1 - $v2) / 2}]
+        lassign [extent $shapes] e1 f1 e2 f2
+        lassign [dict get $geometry box] a b c d
+        dict set geometry box [list [expr {min($a, $dx - $e2)}] [expr {min($b, $dy + $f1)}] \
+                                    [expr {max($c, $dx - $e1)}] [expr {max($d, $dy + $f2)}]]
+        dict set geometry upper [list $upper $dx $dy]
     }
-    return $box
+    return $geometry
 }
 
-# Net a leaves on a metal3 tab under the lower left corner, where metal5 drops onto it;
-# net b leaves on metal4 a few microns to the right.
-proc mimtaps {x y box stack} {
-    lassign $box x1 y1 x2 y2
-    set tx [expr {$x + $x1 + 1.6}]
+proc mim {name x y geometry} {
+    select top cell
+    getcell [dict get $geometry lower] child 0 0 parent [um $x] [um $y]
+    identify ${name}a
+    if {[dict exists $geometry upper]} {
+        lassign [dict get $geometry upper] upper dx dy
+        select top cell
+        getcell $upper h child 0 0 parent [um [expr {$x + $dx}]] [um [expr {$y + $dy}]]
+        identify ${name}b
+    }
+}
+
+# Net a leaves on a metal3 tab under the lower left of the cap, where metal5 drops onto
+# it, and net b on metal4 4 um to the right. Wires join the plates in their rims, outside
+# the caps.
+proc mimtaps {x y geometry} {
+    lassign [dict get $geometry box] x1 y1 x2 y2
+    lassign [dict get $geometry cap] c1 c2 c3 c4
+    set tx [expr {$x + $c1 + 3.0}]
+    set bx [expr {$tx + 4.0}]
     set bottom [expr {$y + $y1}]
-    rect metal3 [expr {$tx - 1.0}] [expr {$bottom - 5.0}] [expr {$tx + 1.0}] [expr {$bottom + 2.0}]
-    if {$stack} {
-        rect metal5 [expr {$tx - 0.9}] [expr {$bottom - 2.4}] [expr {$tx + 0.9}] [expr {$bottom + 8.0}]
-        rect metal5 [expr {$tx - 0.9}] [expr {$bottom + 6.0}] [expr {$tx + 8.0}] [expr {$bottom + 8.0}]
+    set edge [expr {$y + $c2}]
+    rect metal3 [expr {$tx - 1.0}] [expr {$bottom - 5.0}] [expr {$tx + 1.0}] [expr {$edge - 0.1}]
+    if {[dict exists $geometry upper]} {
+        rect metal5 [expr {$tx - 0.9}] [expr {$bottom - 3.3}] [expr {$tx + 0.9}] [expr {$edge + 0.15}]
         via4 $tx [expr {$bottom - 2.4}]
         via3 $tx [expr {$bottom - 2.4}]
+        set join [expr {$edge - 0.1}]
+    } else {
+        set join [expr {$y + [lindex [dict get $geometry contact] 1] + 0.1}]
     }
-    set bx [expr {$tx + 4.0}]
-    rect metal4 [expr {$bx - 0.4}] [expr {$bottom - 5.0}] [expr {$bx + 0.4}] [expr {$bottom + 2.0}]
+    rect metal4 [expr {$bx - 0.4}] [expr {$bottom - 5.0}] [expr {$bx + 0.4}] $join
     return [list $tx $bx [expr {$bottom - 5.0}]]
 }
 
 # Caps of a leaf sit over its upper tracks: net a on metal2 and via2 into the tab, net b
-# through via3 and metal4 straight up from its track.
-proc leafcaps {ytrack caps} {
-    set x 4.0
+# through via3 and metal4 straight up from its track. A cap moves right until its metal2
+# clears every metal2 post of the leaf.
+proc leafcaps {ytrack posts caps} {
+    set x 6.0
     set ymax -1e9
     dict for {key ty} $ytrack { if {[string match up,* $key]} { set ymax [expr {max($ymax, $ty)}] } }
     foreach cap $caps {
         lassign $cap name size stack a b
-        set cy [expr {$ymax + 8.0 + $size/2.0 + 2.0}]
-        set cx [expr {$x + $size/2.0 + 1.0}]
-        set box [mim $name $cx $cy $size $stack]
+        set geometry [pair $size $stack]
+        lassign [dict get $geometry box] x1 y1 x2 y2
+        lassign [dict get $geometry cap] c1
+        set cx [expr {$x - $x1}]
+        while {1} {
+            set tx [expr {$cx + $c1 + 3.0}]
+            set free 1
+            foreach post $posts { if {abs($post - $tx) < 0.7} { set free 0 } }
+            if {$free} break
+            set cx [expr {$cx + 0.2}]
+        }
+        set cy [expr {$ymax + 8.0 - $y1}]
+        mim $name $cx $cy $geometry
         select top cell
-        lassign [mimtaps $cx $cy $box $stack] tx bx tabbottom
+        lassign [mimtaps $cx $cy $geometry] tx bx tabbottom
         set ya [dict get $ytrack up,$a]
         set yb [dict get $ytrack up,$b]
         rect metal2 [expr {$tx - 0.13}] $ya [expr {$tx + 0.13}] [expr {$tabbottom + 0.5}]
@@ -261,7 +288,7 @@ proc leafcaps {ytrack caps} {
         via3 $bx $yb
         rect metal3 0 [expr {$ya - 0.2}] [expr {$tx + 0.2}] [expr {$ya + 0.2}]
         rect metal3 0 [expr {$yb - 0.2}] [expr {$bx + 0.2}] [expr {$yb + 0.2}]
-        set x [expr {$x + $size + 8.0}]
+        set x [expr {$cx + $x2 + 6.0}]
     }
 }
 
@@ -338,8 +365,8 @@ set ytracks [dict create]
 set heights [dict create]
 dict for {cell spec} $leaves {
     lassign $spec devices caps
-    lassign [leaf $cell $devices] right ytrack
-    leafcaps $ytrack $caps
+    lassign [leaf $cell $devices] right ytrack posts
+    leafcaps $ytrack $posts $caps
     dict set ytracks $cell $ytrack
     select top cell
     dict set heights $cell [view bbox]
@@ -348,71 +375,76 @@ dict for {cell spec} $leaves {
 # ---- C_T bank ------------------------------------------------------------------------------------
 # Twenty-five pairs in a 5 x 5 array inside one ring of dummies, whose plates are all
 # on GND so that LVS drops them. Metal3 and metal5 (GND) join every unit; metal4 (CTA)
-# joins only the active units and leaves between two rows of dummies.
+# joins only the active units and leaves to the left between their first two rows.
 proc bank {cell size n} {
     load $cell -silent
     select top cell
-    set probe [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 w $size l $size ccov 80]
-    lassign [extent [shapes $probe]] x1 y1 x2 y2
-    set half [expr {max(-$x1, $x2, -$y1, $y2) + 1.5}]
-    set step [expr {2 * $half + 2.0}]
+    set geometry [pair $size 1]
+    lassign [dict get $geometry box] x1 y1 x2 y2
+    lassign [dict get $geometry cap] c1 c2 c3 c4
+    set contactedge [lindex [dict get $geometry contact] 2]
+    set step [expr {max($x2 - $x1, $y2 - $y1) + 4.0}]
+    set x0 [expr {1.5 - $x1}]
+    set y0 [expr {1.5 - $y1}]
     set last [expr {$n + 1}]
-    set gy [expr {2 * $half + $step + 1.0}]
+    set gy [expr {$y0 + $step + ($y2 + $step + $y1) / 2}]
     for {set i 0} {$i <= $last} {incr i} {
         for {set j 0} {$j <= $last} {incr j} {
-            set cx [expr {$half + $i * $step}]
-            set cy [expr {$half + $j * $step}]
+            set cx [expr {$x0 + $i * $step}]
+            set cy [expr {$y0 + $j * $step}]
             set dummy [expr {$i == 0 || $j == 0 || $i == $last || $j == $last}]
-            mim C${i}_$j $cx $cy $size
+            mim C${i}_$j $cx $cy $geometry
             select top cell
+
+            # dummies shorted through metal5 and a metal4 bridge
             if {$dummy} {
-                rect metal5 [expr {$cx - $half + 0.2}] [expr {$cy - $size/2.0}] [expr {$cx + $half - 0.2}] [expr {$cy + $size/2.0}]
-                rect metal4 $cx [expr {$cy - 3}] [expr {$cx + $half - 0.2}] [expr {$cy + 3}]
+                rect metal5 [expr {$cx + $x1 + 0.2}] [expr {$cy + $c2 + 0.3}] [expr {$cx + $contactedge - 0.1}] [expr {$cy + $c4 - 0.3}]
+                rect metal4 [expr {$cx + $contactedge + 0.2}] [expr {$cy - 3}] [expr {$cx + $x2 - 0.1}] [expr {$cy + 3}]
             }
+
+            # links to the next unit, rim to rim
             if {$i < $last} {
-                rect metal3 $cx [expr {$cy - 4}] [expr {$cx + $step}] [expr {$cy + 4}]
+                rect metal3 [expr {$cx + $c3 + 0.05}] [expr {$cy - 4}] [expr {$cx + $step + $c1 - 0.05}] [expr {$cy + 4}]
             }
             if {$j < $last} {
-                rect metal3 [expr {$cx - 4}] $cy [expr {$cx + 4}] [expr {$cy + $step}]
-                rect metal5 [expr {$cx - 8}] $cy [expr {$cx}] [expr {$cy + $step}]
+                rect metal3 [expr {$cx - 4}] [expr {$cy + $c4 + 0.05}] [expr {$cx + 4}] [expr {$cy + $step + $c2 - 0.05}]
+                rect metal5 [expr {$cx - 8}] [expr {$cy + $c4 - 0.15}] $cx [expr {$cy + $step + $c2 + 0.15}]
             }
             if {!$dummy && $j < $n} {
-                rect metal4 [expr {$cx - 2}] $cy [expr {$cx + 2}] [expr {$cy + $step}]
-            }
-            if {!$dummy && $j == 1} {
-                rect metal4 [expr {$cx - 2}] $cy [expr {$cx + 2}] [expr {$gy + 0.4}]
+                rect metal4 [expr {$cx - 2}] [expr {$cy + $c4 + 0.1}] [expr {$cx + 2}] [expr {$cy + $step + $c2 - 0.1}]
             }
         }
     }
 
-    # CTA leaves to the left between the first two rows
-    rect metal4 -3.0 [expr {$gy - 0.4}] [expr {$half + $n * $step + 2}] [expr {$gy + 0.4}]
+    # CTA leaves to the left, GND on metal3 from the lower left dummy
+    rect metal4 -3.0 [expr {$gy - 0.4}] [expr {$x0 + $n * $step + 2}] [expr {$gy + 0.4}]
     via3 -2.6 $gy
-    rect metal3 -3.0 [expr {$half - 4}] $half [expr {$half + 4}]
-    return [list $gy $half [expr {($n + 2) * $step}]]
+    rect metal3 -3.0 [expr {$y0 - 4}] [expr {$x0 + $c1 - 0.05}] [expr {$y0 + 4}]
+    return [list $gy $y0 [expr {$y0 + $last * $step + $y2 + 1.5}]]
 }
 
 # ---- core ----------------------------------------------------------------------------------------
-# Leaves are stacked on the right of a metal4 bus, one line per net of the core, and
-# reach it on metal3. The five shifters and the drivers are copies of one cell each.
+# Leaves stand in two columns over the C_T bank. The left column reaches, on metal3, a
+# metal4 bus on its left with one line per net of the core. The right column reaches a
+# second bus between the columns, whose lines meet the first on metal3 jumpers in a
+# channel over the bank. The five shifters and the drivers are copies of one cell each.
 set ports {VP VN CTA CTX VS GND VDDL OKH IBVB PHI_P PHI_0 PHI_N SR FLIP FLIPH}
 set nets [concat $ports {php ph0 phn srh VB G1 G2 G3 G4 G5 GSR}]
 
 set instances {
-    xbank sshc_ctbank  {}
-    xsw   sshc_sw      {VP VP VN VN CTA CTA CTX CTX G1 G1 G2 G2 G3 G3 G4 G4 G5 G5 GSR GSR GND GND}
-    xvb   sshc_vbgen   {VS VS VB VB IB IBVB GND GND}
-    xd1   sshc_bootdrv {IN php OUT G1 CTA CTA VB VB VS VS GND GND}
-    xd5   sshc_bootdrv {IN phn OUT G5 CTA CTA VB VB VS VS GND GND}
-    xdr   sshc_bootdrv {IN srh OUT GSR CTA CTA VB VB VS VS GND GND}
-    xd2   sshc_drv     {IN php OUT G2 VS VS GND GND}
-    xd3   sshc_drv     {IN ph0 OUT G3 VS VS GND GND}
-    xd4   sshc_drv     {IN phn OUT G4 VS VS GND GND}
-    xup_p sshc_lsup    {IN PHI_P OUT php VDDL VDDL VS VS OKH OKH GND GND}
-    xup_0 sshc_lsup    {IN PHI_0 OUT ph0 VDDL VDDL VS VS OKH OKH GND GND}
-    xup_n sshc_lsup    {IN PHI_N OUT phn VDDL VDDL VS VS OKH OKH GND GND}
-    xup_s sshc_lsup    {IN SR OUT srh VDDL VDDL VS VS OKH OKH GND GND}
-    xup_f sshc_lsup    {IN FLIP OUT FLIPH VDDL VDDL VS VS OKH OKH GND GND}
+    xsw   sshc_sw      0 {VP VP VN VN CTA CTA CTX CTX G1 G1 G2 G2 G3 G3 G4 G4 G5 G5 GSR GSR GND GND}
+    xvb   sshc_vbgen   0 {VS VS VB VB IB IBVB GND GND}
+    xd1   sshc_bootdrv 0 {IN php OUT G1 CTA CTA VB VB VS VS GND GND}
+    xd5   sshc_bootdrv 0 {IN phn OUT G5 CTA CTA VB VB VS VS GND GND}
+    xdr   sshc_bootdrv 1 {IN srh OUT GSR CTA CTA VB VB VS VS GND GND}
+    xd2   sshc_drv     1 {IN php OUT G2 VS VS GND GND}
+    xd3   sshc_drv     1 {IN ph0 OUT G3 VS VS GND GND}
+    xd4   sshc_drv     1 {IN phn OUT G4 VS VS GND GND}
+    xup_p sshc_lsup    1 {IN PHI_P OUT php VDDL VDDL VS VS OKH OKH GND GND}
+    xup_0 sshc_lsup    1 {IN PHI_0 OUT ph0 VDDL VDDL VS VS OKH OKH GND GND}
+    xup_n sshc_lsup    1 {IN PHI_N OUT phn VDDL VDDL VS VS OKH OKH GND GND}
+    xup_s sshc_lsup    1 {IN SR OUT srh VDDL VDDL VS VS OKH OKH GND GND}
+    xup_f sshc_lsup    1 {IN FLIP OUT FLIPH VDDL VDDL VS VS OKH OKH GND GND}
 }
 
 lassign [bank sshc_ctbank 31.4 5] bankcta bankgnd bankheight
@@ -425,32 +457,52 @@ foreach net $nets {
     dict set bus $net [expr {-6.0 - $k * 1.6}]
     incr k
 }
-set taps {}
-set y 4.0
-foreach {name cell map} $instances {
-    if {$cell eq "sshc_ctbank"} {
-        set base 4.0
-        lappend taps [list CTA [expr {$base + $bankcta}] -2.6] [list GND [expr {$base + $bankgnd}] -3.0]
-        set y [expr {$base + $bankheight + 4.0}]
-        getcell $cell child 0 0 parent 0 [um $base]
-        identify $name
-        continue
-    }
+
+# nets of the right column, and its place
+set inner {}
+set width 0.0
+foreach {name cell column map} $instances {
     lassign [dict get $heights $cell] bx1 by1 bx2 by2
-    set base [expr {$y - $by1 / 200.0}]
+    if {$column == 0} { set width [expr {max($width, $bx2 / 200.0)}]; continue }
+    foreach {local net} $map { if {$net ni $inner} { lappend inner $net } }
+}
+set right [expr {$width + 4.0 + [llength $inner] * 1.6 + 3.0}]
+set bus2 [dict create]
+set k 0
+foreach net $inner {
+    dict set bus2 $net [expr {$right - 3.0 - $k * 1.6}]
+    incr k
+}
+
+# bank
+set base 4.0
+getcell sshc_ctbank child 0 0 parent 0 [um $base]
+identify xbank
+set taps [list [list CTA [expr {$base + $bankcta}] -2.6] [list GND [expr {$base + $bankgnd}] -3.0]]
+set channel [expr {$base + $bankheight + 2.0}]
+set y [expr {$channel + [llength $inner] * 0.8 + 2.0}]
+set tops [list $y $y]
+
+# leaves
+set taps2 {}
+foreach {name cell column map} $instances {
+    lassign [dict get $heights $cell] bx1 by1 bx2 by2
+    set x [expr {$column ? $right : 0.0}]
+    set base [expr {[lindex $tops $column] - $by1 / 200.0}]
     select top cell
-    getcell $cell child 0 0 parent 0 [um $base]
+    getcell $cell child 0 0 parent [um $x] [um $base]
     identify $name
     set ytrack [dict get $ytracks $cell]
     foreach {local net} $map {
         set key [expr {[dict exists $ytrack up,$local] ? "up,$local" : "down,$local"}]
-        lappend taps [list $net [expr {$base + [dict get $ytrack $key]}] 0.0]
+        set tap [list $net [expr {$base + [dict get $ytrack $key]}] $x]
+        if {$column} { lappend taps2 $tap } else { lappend taps $tap }
     }
-    set y [expr {$base + $by2 / 200.0 + 4.0}]
+    lset tops $column [expr {$base + $by2 / 200.0 + 4.0}]
 }
 
-# bus
-set top [expr {$y + 2.0}]
+# taps of the left column
+set top [expr {max([lindex $tops 0], [lindex $tops 1]) + 2.0}]
 foreach tap $taps {
     lassign $tap net ty tx
     set bx [dict get $bus $net]
@@ -458,9 +510,32 @@ foreach tap $taps {
     via3 $bx $ty
     dict lappend spans $net $ty
 }
-dict for {net ys} $spans {
+
+# second bus and jumpers
+foreach tap $taps2 {
+    lassign $tap net ty tx
+    set bx [dict get $bus2 $net]
+    rect metal3 [expr {$bx - 0.2}] [expr {$ty - 0.2}] $tx [expr {$ty + 0.2}]
+    via3 $bx $ty
+    dict lappend spans2 $net $ty
+}
+set k 0
+foreach net $inner {
+    set jy [expr {$channel + $k * 0.8}]
     set bx [dict get $bus $net]
-    rect metal4 [expr {$bx - 0.4}] [expr {min(0, [tcl::mathfunc::min {*}$ys])}] [expr {$bx + 0.4}] $top
+    set line [dict get $bus2 $net]
+    rect metal3 [expr {$bx - 0.2}] [expr {$jy - 0.2}] [expr {$line + 0.2}] [expr {$jy + 0.2}]
+    via3 $bx $jy
+    via3 $line $jy
+    dict lappend spans $net $jy
+    rect metal4 [expr {$line - 0.4}] [expr {$jy - 0.2}] [expr {$line + 0.4}] [expr {[tcl::mathfunc::max {*}[dict get $spans2 $net]] + 0.2}]
+    incr k
+}
+
+# first bus, down to the bank
+dict for {net ylist} $spans {
+    set bx [dict get $bus $net]
+    rect metal4 [expr {$bx - 0.4}] [expr {min(0, [tcl::mathfunc::min {*}$ylist])}] [expr {$bx + 0.4}] $top
 }
 
 # ---- ports ---------------------------------------------------------------------------------------
