@@ -34,8 +34,8 @@ seq: build/seq/sshc_seq.spice
 build/seq/sshc_seq.json: rtl/sshc_seq.sv rtl/sky130_cells.svh flow/synth.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/seq/synth.log -c flow/synth.tcl
-build/seq/sshc_seq.spice: build/seq/sshc_seq.json tools/seq2spice.py
-	python3 tools/seq2spice.py $< $(KIT_SPICE) $@
+build/seq/sshc_seq.spice: build/seq/sshc_seq.json tools/seq2spice.tcl
+	tclsh tools/seq2spice.tcl $< $(KIT_SPICE) $@
 
 # Gated-clock hold and setup of the synthesised netlist, ideal wires (flow/sta_hold.tcl).
 .PHONY: sta
@@ -78,8 +78,8 @@ build/core/sshc_core.spice: spice/sshc_core.spice $(addprefix build/xschem/,$(ad
 # The main job: the whole circuit flipping a MEMS piezo at the typical corner.
 run: all
 	signoff sim signoff/sshc.toml mems_flip --corner tt_3v0_27c --samples 0 --out build/run
-	python3 tools/flipfe.py build/run/spec/mems_flip/tt_3v0_27c/mems_flip.txt --each
+	tclsh tools/flipfe.tcl build/run/spec/mems_flip/tt_3v0_27c/mems_flip.txt --each
 test: all
-	bash tools/test.sh
+	tclsh tools/test.tcl
 clean:
 	rm -rf build

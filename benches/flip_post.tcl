@@ -35,7 +35,7 @@ foreach name {cond_rose ibias_min_na} {
 # measurement
 proc measure {path flips} {
     global root
-    if {[catch {exec python3 [file join $root tools flipfe.py] $path --flips $flips --each} out]} {
+    if {[catch {exec tclsh [file join $root tools flipfe.tcl] $path --flips $flips --each} out]} {
         puts stderr "flip_post: measurement of [file tail $path] failed: $out"
         exit 2
     }

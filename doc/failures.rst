@@ -23,7 +23,7 @@ block was designed; they are not reproducible from the repository alone.
         the measurement's definition they were on, as a real NMOS would be.
 :Fix: S1 and S5 at 1 kohm in the ideal netlist (tau 50 ns against 1 us phases), ground switches at
       10 ohm.
-:Run: ``ngspice -b tests/cases/ideal_mems.sp``, then ``tools/flipfe.py ideal_mems.txt --each``.
+:Run: ``ngspice -b tests/cases/ideal_mems.sp``, then ``tclsh tools/flipfe.tcl ideal_mems.txt --each``.
 
 1.2 Ideal netlist: common mode undefined
 ----------------------------------------

@@ -56,13 +56,14 @@ timer, the drawn core and the planted faults of circuits, layout and logic.
 ## 2. Two commands on a fresh machine
 
 ```
-bash .ci/run          # installs what it uses, builds, runs the tests and the sign-off, prints the open list
+bash .ci/run          # checks its tools, builds, runs the tests and the sign-off, prints the open list
 make run              # the main job: the whole circuit flipping a MEMS piezo at tt, 10 flips
 ```
 
-`make run` prints the flip efficiency of each flip and the figures of `mems_flip`. `bash tools/test.sh` is the
-test command that `.ci/run` calls: the measurement's tests, the sequencer's Icarus check (`make seq-check`) and
-the ideal bench.
+`make run` prints the flip efficiency of each flip and the figures of `mems_flip`. `make test` builds what is
+missing and runs `tclsh tools/test.tcl`, the test command that `.ci/run` calls. It runs the measurement's tcltest
+suite (`tests/flipfe.test`), the sequencer's Icarus check (`make seq-check`) and the ideal bench, and its last line
+gives the passed and failed counts over all three. A test that can't run counts as failed.
 
 ## 3. Sign-off
 
@@ -91,8 +92,8 @@ The files are arranged as in the following table.
 | `spice/sshc_core.spice`, `spice/sshc_top.spice` | SPICE above the leaves: switch core, analog front end, top |
 | `rtl/sshc_seq.sv` | the sequencer (synthesisable SystemVerilog); `rtl/sshc_seq_cosim.sv` its d_cosim wrapper |
 | `flow/synth.tcl`, `flow/sshc_seq.sdc`, `flow/sta_hold.tcl` | synthesis to sky130_fd_sc_hd, constraints, timing check |
-| `benches/` | ngspice benches and their post-processing (`flip_post.tcl`) |
-| `tools/flipfe.py` | the flip-efficiency and gap measurement (product code); `tools/seq2spice.py` the kit-cell writer |
-| `tests/` | measurement tests, ideal netlists (`tests/cases`), the sequencer's Icarus bench, planted faults |
+| `benches/` | ngspice benches, their post-processing (`flip_post.tcl`) and the ideal command bench (`ideal_flip.tcl`) |
+| `tools/flipfe.tcl` | the flip-efficiency and gap measurement (product code); `tools/seq2spice.tcl` the kit-cell writer, `tools/test.tcl` the test command |
+| `tests/` | measurement tests (tcltest), ideal netlists (`tests/cases`), the sequencer's Icarus bench, planted faults |
 | `signoff/` | sign-off configuration, the locked limits copy, the pending list |
 | `doc/` | design review table (`design_review.rst`) and design failure notes (`failures.rst`) |
