@@ -15,7 +15,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist seq rtl layout seq-check run test clean
+.PHONY: all netlist seq rtl layout seq-check run test restart-long clean
 all: netlist seq rtl layout
 
 # ---- leaf netlists ------------------------------------------------------------------------
@@ -74,6 +74,12 @@ build/core/sshc_core.spice: spice/sshc_core.spice $(addprefix build/xschem/,$(ad
 	{ for leaf in $(CORE_LEAVES); do grep -v '^C' build/xschem/$$leaf.spice; echo; done; \
 	  grep -v -i '^\.include\|^cw_' $<; } >$@
 
+# Picture of the drawn core in the kit's layer colours, for the datasheet.
+.PHONY: png
+png: doc/sshc_core_layout.png
+doc/sshc_core_layout.png: build/layout/sshc_core.mag tools/layout_png.py
+	klayout -zz -rd gds=build/layout/sshc_core.gds -rd png=$@ -r tools/layout_png.py
+
 # ---- main job and tests -------------------------------------------------------------------
 # The main job: the whole circuit flipping a MEMS piezo at the typical corner.
 run: all
@@ -81,5 +87,12 @@ run: all
 	tclsh tools/flipfe.tcl build/run/spec/mems_flip/tt_3v0_27c/mems_flip.txt --each
 test: all
 	tclsh tools/test.tcl
+
+# The restart cases too long for CI (EN toggles, VDDL ramps and dips), at tt and ff.
+restart-long: all
+	for bench in restart_long restart_ramp; do for corner in tt_3v0_27c ff_3v6_70c; do \
+	  signoff sim signoff/sshc.toml $$bench --corner $$corner --samples 0 --out build/restart_long/$$bench-$$corner \
+	  || exit 1; done; done
+
 clean:
 	rm -rf build

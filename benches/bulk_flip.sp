@@ -31,7 +31,7 @@ vrange range_s 0 {vddl}
 rrange range_s range 50
 
 * ---- device under test ----------------------------------------------------------------------
-xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_ok restart sshc_afe
+xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_ok restart en range sshc_afe
 .include seq_rtl.inc
 
 * conducting start, C_T near its bulk steady state

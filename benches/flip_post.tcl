@@ -32,6 +32,18 @@ foreach name {cond_rose ibias_min_na} {
     set deck($name) $value
 }
 
+# self-checks
+# A run that fails them may hold no flip at all, so it is not measured.
+set failed {}
+if {$deck(cond_rose) != 1} { lappend failed "COND was low before the first crossing" }
+if {$deck(ibias_min_na) < 5} { lappend failed "bias current $deck(ibias_min_na) nA, under 5 nA" }
+if {[llength $failed]} {
+    puts stderr "flip_post: self-check failed: [join $failed {; }]"
+    puts "fe = 0"
+    puts "order_ok = 0"
+    exit 0
+}
+
 # measurement
 proc measure {path flips} {
     global root
@@ -70,15 +82,6 @@ if {[llength $tables] == 1} {
     }
 }
 
-# self-checks
-set failed {}
-if {$deck(cond_rose) != 1} { lappend failed "COND was low before the first crossing" }
-if {$deck(ibias_min_na) < 5} { lappend failed "bias current $deck(ibias_min_na) nA, under 5 nA" }
-if {[llength $failed]} {
-    puts stderr "flip_post: self-check failed: [join $failed {; }]"
-    dict set figures fe 0
-    dict set figures order_ok 0
-}
 dict for {name value} $figures {
     puts "$name = $value"
 }

@@ -36,7 +36,7 @@ cx    ctx 0 470n
 vrange range_s 0 {bulk*vddl}
 rrange range_s range 50
 
-xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_ok restart sshc_afe
+xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_ok restart en range sshc_afe
 
 xbuf_p phi_p_r 0 0 vddl vddl phi_p_l sky130_fd_sc_hd__buf_2
 xbuf_0 phi_0_r 0 0 vddl vddl phi_0_l sky130_fd_sc_hd__buf_2

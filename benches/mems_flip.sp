@@ -27,7 +27,7 @@ ren   en_s en 50
 vrange range 0 0
 
 * ---- device under test ----------------------------------------------------------------------
-xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_ok restart sshc_afe
+xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_ok restart en range sshc_afe
 .include seq_rtl.inc
 
 * conducting start: V_PT = V_S, C_T empty, bias on

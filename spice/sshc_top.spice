@@ -8,12 +8,14 @@
 .include ../build/xschem/sshc_bias.spice
 .include ../build/xschem/sshc_vddlok.spice
 .include ../build/xschem/sshc_lsdn.spice
+.include ../build/xschem/sshc_rtimer.spice
 .include sshc_core.spice
 .include ../build/seq/sshc_seq.spice
 
 * ---- analog front end: every block but the sequencer ------------------------------------
-* The sequencer side is VDDL-domain: PHI_P..FLIP in, COND POL VDDL_OK RESTART out.
-.subckt sshc_afe VP VN VS GND VDDL CTX PHI_P PHI_0 PHI_N SR FLIP COND POL VDDL_OK RESTART
+* The sequencer side is VDDL-domain: PHI_P..FLIP in, COND POL VDDL_OK RESTART out, and the
+* pins EN and RANGE in for the restart timer.
+.subckt sshc_afe VP VN VS GND VDDL CTX PHI_P PHI_0 PHI_N SR FLIP COND POL VDDL_OK RESTART EN RANGE
 
 * rectifier and pass switch
 xbr   VP VN VR GND                               sshc_bridge
@@ -27,12 +29,16 @@ xok   VDDL VS OKH IBOK_P GND                     sshc_vddlok
 * ammeter on one bias output, for the benches' bias-alive checks
 vprobe_ibok IBOK IBOK_P 0
 
+* restart timer, off while EN or VDDL-good is low
+xup_e EN       ENH     VDDL VS OKH GND           sshc_lsup
+xup_r RANGE    RANGEH  VDDL VS OKH GND           sshc_lsup
+xrt   IBRT CONDH ENH RANGEH WAKE VS GND          sshc_rtimer
+
 * down-shifters
-* The restart timer is not built yet: its V_S-domain wake is held low.
 xdn_c CONDH    COND    VDDL GND                  sshc_lsdn
 xdn_p POLH     POL     VDDL GND                  sshc_lsdn
 xdn_o OKH      VDDL_OK VDDL GND                  sshc_lsdn
-xdn_r GND      RESTART VDDL GND                  sshc_lsdn
+xdn_r WAKE     RESTART VDDL GND                  sshc_lsdn
 
 * switch core
 xcore VP VN CTA CTX VS GND VDDL OKH IBVB PHI_P PHI_0 PHI_N SR FLIP FLIPH sshc_core
@@ -42,10 +48,12 @@ cw_vp  VP  GND 1p
 cw_vn  VN  GND 1p
 cw_ctx CTX GND 1p
 cw_vr  VR  GND 0.3p
+* the wake runs from the comparator block to the down-shifters
+cw_wk  WAKE GND 10f
 .ends sshc_afe
 
 * ---- whole IP with the kit-cell sequencer --------------------------------------------------
 .subckt sshc_top VP VN VS GND VDDL CTX CLK EN RANGE
-xafe VP VN VS GND VDDL CTX PHI_P PHI_0 PHI_N SR FLIP COND POL VDDL_OK RESTART sshc_afe
+xafe VP VN VS GND VDDL CTX PHI_P PHI_0 PHI_N SR FLIP COND POL VDDL_OK RESTART EN RANGE sshc_afe
 xseq CLK EN RANGE COND POL VDDL_OK RESTART PHI_P PHI_0 PHI_N SR FLIP VDDL GND sshc_seq
 .ends sshc_top
