@@ -30,17 +30,22 @@ xmrt  ibrt ibrt 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1
 .ends
 
 * ---- supplies: 1 ms ramp, 20 ms ramp, static from the zero state ------------------
+* The fourth case holds V_S at 1.3 V from the zero state: the lowest supply at
+* which the reference must be alive.
 vfast fast 0 pwl(0 0 1m {vdd})
 vslow slow 0 pwl(0 0 20m {vdd})
 vstat stat 0 {vdd}
+vlow  low  0 1.3
 xfast fast okfast okfastd biascase
 xslow slow okslow okslowd biascase
 xstat stat okstat okstatd biascase
+xlow  low  oklow  oklowd  biascase
 vokfast okfast okfastd 0
 vokslow okslow okslowd 0
 vokstat okstat okstatd 0
+voklow  oklow  oklowd  0
 
-.save i(vokfast) i(vokslow) i(vokstat)
+.save i(vokfast) i(vokslow) i(vokstat) i(voklow)
 
 .control
 set num_threads=1
@@ -61,38 +66,40 @@ let bstat = abs(istat - fstat) gt 0.1*abs(fstat)
 let sfast = vecmax(time*bfast) - 1m
 let sslow = vecmax(time*bslow) - 20m
 let sstat = vecmax(time*bstat)
-if sfast < 0
+if sfast lt 0
   let sfast = 0
 end
-if sslow < 0
+if sslow lt 0
   let sslow = 0
 end
 
 let ibias_fast_na = 1e9*ffast
 let ibias_slow_na = 1e9*fslow
 let ibias_static_na = 1e9*fstat
+let ibias_1v3_na = 1e9*i(voklow)[last]
 let t_settle_fast_us = 1e6*sfast
 let t_settle_slow_us = 1e6*sslow
 let t_settle_static_us = 1e6*sstat
 echo ibias_fast_na = $&ibias_fast_na
 echo ibias_slow_na = $&ibias_slow_na
 echo ibias_static_na = $&ibias_static_na
+echo ibias_1v3_na = $&ibias_1v3_na
 echo t_settle_fast_us = $&t_settle_fast_us
 echo t_settle_slow_us = $&t_settle_slow_us
 echo t_settle_static_us = $&t_settle_static_us
 
 let ibias_na = ibias_fast_na
-if ibias_slow_na < ibias_na
+if ibias_slow_na lt ibias_na
   let ibias_na = ibias_slow_na
 end
-if ibias_static_na < ibias_na
+if ibias_static_na lt ibias_na
   let ibias_na = ibias_static_na
 end
 let t_settle_us = t_settle_fast_us
-if t_settle_slow_us > t_settle_us
+if t_settle_slow_us gt t_settle_us
   let t_settle_us = t_settle_slow_us
 end
-if t_settle_static_us > t_settle_us
+if t_settle_static_us gt t_settle_us
   let t_settle_us = t_settle_static_us
 end
 echo ibias_na = $&ibias_na

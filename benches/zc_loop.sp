@@ -80,9 +80,9 @@ let tph = 180/pi*cph(t)
 let pm = -1
 let fc = -1
 let tmax = vecmax(tdb)
-if tmax > 0
+if tmax gt 0
   meas ac fc when tdb=0 fall=1
-  if fc > 0
+  if fc gt 0
     meas ac phc find tph at=fc
     let pm = 180 + phc
   end
@@ -95,7 +95,7 @@ let fc_khz = fc/1e3
 echo loop_gain_db_mems_1u = $&dcg
 echo fc_khz_mems_1u = $&fc_khz
 echo pm_deg_mems_1u = $&pm
-if pm < worst
+if pm lt worst
   let worst = pm
 end
 
@@ -106,9 +106,9 @@ let tph = 180/pi*cph(t)
 let pm = -1
 let fc = -1
 let tmax = vecmax(tdb)
-if tmax > 0
+if tmax gt 0
   meas ac fc when tdb=0 fall=1
-  if fc > 0
+  if fc gt 0
     meas ac phc find tph at=fc
     let pm = 180 + phc
   end
@@ -121,7 +121,7 @@ let fc_khz = fc/1e3
 echo loop_gain_db_mems_18u8 = $&dcg
 echo fc_khz_mems_18u8 = $&fc_khz
 echo pm_deg_mems_18u8 = $&pm
-if pm < worst
+if pm lt worst
   let worst = pm
 end
 
@@ -132,9 +132,9 @@ let tph = 180/pi*cph(t)
 let pm = -1
 let fc = -1
 let tmax = vecmax(tdb)
-if tmax > 0
+if tmax gt 0
   meas ac fc when tdb=0 fall=1
-  if fc > 0
+  if fc gt 0
     meas ac phc find tph at=fc
     let pm = 180 + phc
   end
@@ -147,7 +147,7 @@ let fc_khz = fc/1e3
 echo loop_gain_db_bulk_1u = $&dcg
 echo fc_khz_bulk_1u = $&fc_khz
 echo pm_deg_bulk_1u = $&pm
-if pm < worst
+if pm lt worst
   let worst = pm
 end
 
@@ -158,9 +158,9 @@ let tph = 180/pi*cph(t)
 let pm = -1
 let fc = -1
 let tmax = vecmax(tdb)
-if tmax > 0
+if tmax gt 0
   meas ac fc when tdb=0 fall=1
-  if fc > 0
+  if fc gt 0
     meas ac phc find tph at=fc
     let pm = 180 + phc
   end
@@ -173,7 +173,7 @@ let fc_khz = fc/1e3
 echo loop_gain_db_bulk_17u7 = $&dcg
 echo fc_khz_bulk_17u7 = $&fc_khz
 echo pm_deg_bulk_17u7 = $&pm
-if pm < worst
+if pm lt worst
   let worst = pm
 end
 

@@ -90,19 +90,26 @@ xqrt  qrtd qrtd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1
 set num_threads=1
 tran 5n 150u 0 20n uic
 
-* half cycle: one COND rise, its fall before the current reverses at 90 us
-* (rises are counted up to 95 us, before the other terminal can conduct)
+* half cycle: COND rises, then falls before the current reverses at 90 us
+* (edges are counted up to 95 us, before the other terminal can conduct)
+* A dip right after the first rise is the onset overshoot, which blanking
+* masks, so the crossing is timed on the last fall.
 let dr = 1000*(v(tvr) - v(tvs))
 let half = v(tvs)/2
 let tr1 = -1
-let tf1 = -1
 meas tran tr1 when v(tcond)=half rise=1 td=40u
-meas tran tf1 when v(tcond)=half fall=1 td=40u
 let m = length(time) - 1
 let high = v(tcond) gt half
 let edge = (high[1,m] - high[0,m-1]) gt 0.5
+let fedge = (high[0,m-1] - high[1,m]) gt 0.5
 let late = (time[1,m] gt 40u)*(time[1,m] lt 95u)
 let cond_rises = mean(edge*late)*m
+let cond_falls = mean(fedge*late)*m
+let tf1 = vecmax(time[1,m]*fedge*late)
+if cond_falls lt 0.5
+  let tf1 = -1
+end
+echo cond_falls = $&cond_falls
 let cond_rise_mv = -1e3
 let cond_fall_mv = -1e3
 let drop_peak_mv = -1e3

@@ -80,18 +80,18 @@ C {lab_pin.sym} 2020 270 0 0 {name=l46 lab=C}
 C {lab_pin.sym} 1980 240 0 0 {name=l47 lab=SPG}
 C {lab_pin.sym} 2020 240 0 0 {name=l48 lab=VMAX}
 T {16 I_d into C: the fall delay goes as 1 / sqrt(copies), and more copies load SPG (pm 51.5 deg at ff)} 2040 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=MNTH W=1 L=4 nf=1 mult=32}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=MNTH W=1 L=4 nf=1 mult=52}
 C {lab_pin.sym} 20 450 0 0 {name=l49 lab=T}
 C {lab_pin.sym} 20 510 0 0 {name=l50 lab=GND}
 C {lab_pin.sym} -20 480 0 0 {name=l51 lab=IB}
 C {lab_pin.sym} 20 480 0 0 {name=l52 lab=GND}
-T {fall at I_d = 2 I_b: least that keeps the fall ahead of the crossing at ss, where C_P still discharges 0.8 uA into SPASS at zero I_P} 40 520 0 0 0.2 0.2 {}
+T {fall at I_d = 3.25 I_b: keeps every ss mismatch sample ahead of the crossing, where C_P still discharges into SPASS at zero I_P; ff falls earliest} 40 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 480 0 0 {name=MNH W=1 L=4 nf=1 mult=4}
 C {lab_pin.sym} 420 450 0 0 {name=l53 lab=H}
 C {lab_pin.sym} 420 510 0 0 {name=l54 lab=GND}
 C {lab_pin.sym} 380 480 0 0 {name=l55 lab=IB}
 C {lab_pin.sym} 420 480 0 0 {name=l56 lab=GND}
-T {hysteresis: rise at I_d = 2.25 I_b, above 2.5 I_b the rise at ff takes over 2 us} 440 520 0 0 0.2 0.2 {}
+T {hysteresis: rise at I_d = 3.5 I_b} 440 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 480 0 0 {name=MNHS W=1 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 820 450 0 0 {name=l57 lab=T}
 C {lab_pin.sym} 820 510 0 0 {name=l58 lab=H}
