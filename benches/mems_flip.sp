@@ -65,32 +65,7 @@ meas tran ib_min min i(v.xafe.vprobe_ibok) from=1u to=500u
 let ibias_min_na = ib_min * 1e9
 echo ibias_min_na = $&ibias_min_na
 
-* gate stress: every switch, and every device of the boosted drivers that rides above V_S
-let gsr = v(xafe.xcore.gsr)
-let gate_max_v = 0
-foreach d g1 g1-vp g1-cta g2 g2-vn g3 g3-vp g3-vn g4 g4-vp g5 g5-vn g5-cta gsr gsr-cta gsr-v(ctx)
-  let s = vecmax(abs($d))
-  let gate_max_v = gate_max_v + (s - gate_max_v) * (s gt gate_max_v)
-end
-let vb = v(xafe.xcore.vb)
-foreach inst xd1 xd5 xdr
-  let b_gi = v(xafe.xcore.{$inst}.gi)
-  let b_x = v(xafe.xcore.{$inst}.x)
-  let b_bt = v(xafe.xcore.{$inst}.bt)
-  let b_bb = v(xafe.xcore.{$inst}.bb)
-  let b_inb = v(xafe.xcore.{$inst}.inb)
-  let b_on = v(xafe.xcore.{$inst}.on)
-  let b_offd = v(xafe.xcore.{$inst}.offd)
-  foreach d b_gi b_gi-vb b_gi-b_bt b_x b_x-b_bt b_x-b_gi b_on-b_x b_on-b_bb b_gi-b_bb b_gi-cta b_inb-b_gi b_offd-b_bb
-    let s = vecmax(abs($d))
-    let gate_max_v = gate_max_v + (s - gate_max_v) * (s gt gate_max_v)
-  end
-end
-* the drivers' outputs are the switch gates
-foreach d v(xafe.xcore.xd1.x)-g1 v(xafe.xcore.xd1.inb)-g1 v(xafe.xcore.xd5.x)-g5 v(xafe.xcore.xd5.inb)-g5 v(xafe.xcore.xdr.x)-gsr v(xafe.xcore.xdr.inb)-gsr
-  let s = vecmax(abs($d))
-  let gate_max_v = gate_max_v + (s - gate_max_v) * (s gt gate_max_v)
-end
-echo gate_max_v = $&gate_max_v
+* gate stress
+source benches/gate_stress.ctl
 .endc
 .end

@@ -337,3 +337,31 @@ One ``mems_flip`` (500 us, 10 flips, RTL sequencer in d_cosim, one thread) takes
 and 2 min 53 s at ff; ``bulk_flip`` (2.95 ms) 6 min; ``gap`` (three circuits, 460 us) 14 min;
 ``quiescent`` 15 min; ``cold_start`` about 3.5 min of CPU. These are wall times on a shared
 machine, from ``signoff sim`` runs.
+
+7. Corners and mismatch
+=======================
+
+7.1 COND thresholds microamps above the crossing (mismatch attempt 2)
+---------------------------------------------------------------------
+
+The beta-multiplier reference of 6.6 was brought back with a lower COND threshold in SPASS current.
+
+:Symptom: With the beta multiplier, the bulk cases of ``gap`` at ff_3v6_70c never raised COND from
+          the 8.7 uA lead-in (6.6).
+:Cause: COND compares the sense copy MPDC of the ZC's mirror diode MPD against a multiple of I_b, so
+        its thresholds sit at a fixed SPASS current. With MPDC at 16 copies of MPD, a current ramped
+        into VR raised COND at 7.8 uA (ss) to 9.9 uA (ff) of SPASS current and dropped it at 4.7 to
+        7.8 uA. At V_S = 3.6 V bulk conduction begins near 11 uA, so COND would also have risen
+        only just in service, and every flip started well ahead of the crossing.
+:Fix: MPDC is 16 copies of W = 0.84, L = 1 (four times MPD's W/L at the same gate area, so the load
+      on SPG is unchanged) while MPD stays at W = 0.42, L = 2. COND now rises at 3.0 to 3.4 uA and
+      falls at 1.06 to 1.73 uA. A first try that scaled MPD too raised the regulated drop at
+      18.8 uA from about 80 mV to 135-157 mV, because the amplifier then has to sink four times the
+      current, and was dropped. With the fix the drop is 76-85 mV and ``zc_stability`` is
+      59.6 deg (tt), 66.9 deg (ss), 53.9 deg (ff). All 20 fixed-seed ``mems_flip`` samples at
+      ss_2v0_0c meet both mismatch rows (fe 0.350-0.355, order correct), the bias current is 6.9 to
+      9.8 nA over them, and the bulk cases of ``gap`` flip at ff (491.2 ns).
+:Run: a ramp deck outside the repository (current into VR through SPASS, 4.7 nF on VR, SPASS
+      current read at COND's edges, three corners) and ``signoff sim`` runs of ``zc_loop``,
+      ``mems_flip`` (``--samples 20`` at ss_2v0_0c), ``gap``, ``bulk_flip``, ``bias_startup`` and
+      ``cold_start`` in ``build/b``.

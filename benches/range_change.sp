@@ -1,0 +1,66 @@
+Range change: MEMS flips from the bulk resting level of C_T
+* ============================================================================
+* range_change.sp   first MEMS flips after the bulk range
+* ============================================================================
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/sshc_top.spice
+.param vdd = 3.0
+.param vddl = 1.8
+
+* ---- piezo: I_P at its peak at t = 0, first crossing at 25 us --------------------------------
+ip   vn vp dc 0 sin(0 18.8u 10k 0 0 90)
+cp   vp vn 100p
+rp   vp vn 10meg
+
+* ---- storage rail, logic rail, external C_T ---------------------------------------------------
+cs   vs 0 1u
+vvddl vddl_s 0 {vddl}
+rvddl vddl_s vddl 10
+cvddl vddl 0 100p
+cx   ctx 0 470n
+
+* ---- clock, enable, range -------------------------------------------------------------------
+vclk  clk_s 0 pulse(0 {vddl} 100n 2n 2n 248n 500n)
+rclk  clk_s clk 50
+ven   en_s 0 pwl(0 0 2u 0 2.002u {vddl})
+ren   en_s en 50
+vrange range 0 0
+
+* ---- device under test ----------------------------------------------------------------------
+xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_ok restart sshc_afe
+.include seq_rtl.inc
+
+* conducting start with CTA and CTX where bulk flipping leaves them
+.ic v(vs)={vdd} v(vp)={vdd+0.05} v(vn)=0 v(ctx)={0.4975*vdd} v(xafe.cta)={0.4975*vdd}
+.nodeset v(vddl_ok)={vddl}
+
+.option reltol=1e-4
+.control
+set num_threads=1
+save v(vp) v(vn) v(vs) v(xafe.cta) v(xafe.xcore.g1) v(xafe.xcore.g2) v(xafe.xcore.g3)
++ v(xafe.xcore.g4) v(xafe.xcore.g5) v(xafe.xcore.gsr) v(ctx) v(cond_l) v(flip_l) v(xafe.vr) v(xafe.spg) v(vddl) i(v.xafe.vprobe_ibok)
++ v(xafe.xcore.vb)
++ v(xafe.xcore.xd1.gi) v(xafe.xcore.xd1.x) v(xafe.xcore.xd1.bt) v(xafe.xcore.xd1.bb) v(xafe.xcore.xd1.inb) v(xafe.xcore.xd1.on) v(xafe.xcore.xd1.offd)
++ v(xafe.xcore.xd5.gi) v(xafe.xcore.xd5.x) v(xafe.xcore.xd5.bt) v(xafe.xcore.xd5.bb) v(xafe.xcore.xd5.inb) v(xafe.xcore.xd5.on) v(xafe.xcore.xd5.offd)
++ v(xafe.xcore.xdr.gi) v(xafe.xcore.xdr.x) v(xafe.xcore.xdr.bt) v(xafe.xcore.xdr.bb) v(xafe.xcore.xdr.inb) v(xafe.xcore.xdr.on) v(xafe.xcore.xdr.offd)
+tran 5n 80u 1u 10n
+
+* self-checks: conducting before the first crossing, bias alive after the last flip
+meas tran cond_pre max v(cond_l) from=5u to=25u
+meas tran vddl_pre find v(vddl) at=20u
+let cond_rose = cond_pre gt vddl_pre/2
+echo cond_rose = $&cond_rose
+meas tran ib_min min i(v.xafe.vprobe_ibok) from=1u to=80u
+let ibias_min_na = ib_min * 1e9
+echo ibias_min_na = $&ibias_min_na
+
+* flips: FLIP rises, two crossings in the record
+let fl_high = v(flip_l) gt v(vddl)/2
+let m = length(time) - 1
+let flips = mean((fl_high[1,m] - fl_high[0,m-1]) gt 0.5) * m
+echo flips = $&flips
+
+* gate stress
+source benches/gate_stress.ctl
+.endc
+.end
