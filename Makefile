@@ -94,5 +94,21 @@ restart-long: all
 	  signoff sim signoff/sshc.toml $$bench --corner $$corner --samples 0 --out build/restart_long/$$bench-$$corner \
 	  || exit 1; done; done
 
+# ---- corner crossings, once outside CI -------------------------------------------------------
+# Each block's shortest bench at the crossings of signoff/crossings/sshc_crossings.toml;
+# `make -j4 crossings` runs four at a time. A run that fails leaves its log and the word FAILED.
+CROSS_CONFIG  := signoff/crossings/sshc_crossings.toml
+CROSS_BENCHES := bias_startup zc_trip zc_loop sw_flip sw_ron ls_block vddlok rtimer
+CROSS_CORNERS := ss_2v0_70c ff_2v0_70c ss_3v6_0c ss_2v0_0c_rclow ff_3v6_70c_rchigh
+CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).log))
+
+.PHONY: crossings
+crossings: $(CROSS_LOGS)
+	@grep -H "^row\|FAILED" $(CROSS_LOGS)
+$(CROSS_LOGS): | $(NETLISTS) build/seq/sshc_seq.spice
+	@mkdir -p $(@D)
+	signoff sim $(CROSS_CONFIG) $(word 1,$(subst ., ,$(notdir $@))) --corner $(word 2,$(subst ., ,$(notdir $@))) \
+	  --samples 0 --out $(basename $@) >$@ 2>&1 || echo FAILED >>$@
+
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
-* bias_startup.sp  start-up of the nA reference from the zero state
-* ----------------------------------------------------------------------------
-*  bias_startup.sp   bias with its loads: ramps and a static supply
-* ----------------------------------------------------------------------------
+Bias start-up: nA reference from the zero state
+* ============================================================================
+* bias_startup.sp   bias with its loads: ramps and a static supply
+* ============================================================================
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/sshc_bias.spice
 .include ../build/xschem/sshc_zc.spice

@@ -15,8 +15,9 @@ Phase gap: whole circuit, one flip per polarity per range
 
 * ---- one case: piezo, rails, C_T, the analog front end and the sequencer's buffers -------------
 * Conduction starts tlead before the crossing, with I_P heading for zero. In bulk the
-* lead-in starts at about 8.7 uA, because the ZC drops COND a few microamps ahead of the
-* crossing and the sequencer arms only if COND is still high after its 32-clock blanking. C_T starts at its lossless resting level (V_S/3 MEMS, about V_S/2 bulk).
+* lead-in starts at about 8.7 uA, clear of COND's 3 uA rise, and long enough for the 32-clock
+* blanking to end with COND still high. C_T starts at its lossless resting level (V_S/3 MEMS,
+* about V_S/2 bulk).
 .subckt gapcase clk en range cond_l pol_l vddl_ok restart
 +               phi_p_r phi_0_r phi_n_r sr_r flip_r  bulk=0 pol=1 tlead=25u
 .param fp    = {bulk ? 200 : 10k}

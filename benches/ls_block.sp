@@ -1,7 +1,7 @@
-* ls_block.sp  up- and down-shifter delays, static current, OKH gating
-* ------------------------------------------------------------------
-*  ls_block.sp   shifter delays, static current and OKH gating
-* ------------------------------------------------------------------
+Shifters: up- and down-shifter delays, static current, OKH gating
+* ============================================================================
+* ls_block.sp   shifter delays, static current and OKH gating
+* ============================================================================
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/xschem/sshc_lsup.spice

@@ -1,8 +1,8 @@
 * ============================================================================
 * seq_rtl.inc   sequencer RTL in d_cosim, outputs through kit buffers
 * ============================================================================
-* Nodes: clk en range cond_l pol_l vddl_ok restart in, phi_p_l phi_0_l phi_n_l sr_l flip_l out
-* (VDDL domain, buf_2 on vddl). The kit-cell sequencer runs too slowly for millisecond records.
+* The kit-cell sequencer runs too slowly for millisecond records, so the benches that
+* flip for long run the RTL.
 
 aseq_in  [clk en range cond_l pol_l vddl_ok restart]
 +        [d_clk d_en d_range d_cond d_pol d_ok d_restart] seq_adc

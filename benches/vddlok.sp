@@ -1,7 +1,7 @@
-* vddlok.sp  VDDL-good detector thresholds and cold start
-* ------------------------------------------------------------------
-*  vddlok.sp   VDDL-good thresholds, current and cold start
-* ------------------------------------------------------------------
+VDDL-good detector: thresholds and cold start
+* ============================================================================
+* vddlok.sp   VDDL-good thresholds, current and cold start
+* ============================================================================
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/xschem/sshc_vddlok.spice

@@ -1,7 +1,7 @@
-* zc_loop.sp  stability of the SPASS drop regulator
-* ----------------------------------------------------------------------------
-*  zc_loop.sp   ZC, SPASS, bias, bridge and piezo: loop gain and onset
-* ----------------------------------------------------------------------------
+ZC loop: stability of the SPASS drop regulator
+* ============================================================================
+* zc_loop.sp   ZC, SPASS, bias, bridge and piezo: loop gain and onset
+* ============================================================================
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/sshc_bias.spice
 .include ../build/xschem/sshc_zc.spice

@@ -1,7 +1,7 @@
-* zc_trip.sp  COND and POLH thresholds, delays and idle currents
-* ----------------------------------------------------------------------------
-*  zc_trip.sp   comparator function of the ZC and POL
-* ----------------------------------------------------------------------------
+ZC and POL: COND and POLH thresholds, delays and idle currents
+* ============================================================================
+* zc_trip.sp   comparator function of the ZC and POL
+* ============================================================================
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/sshc_bias.spice
 .include ../build/xschem/sshc_zc.spice

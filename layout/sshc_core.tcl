@@ -429,7 +429,11 @@ proc bank {cell size n} {
 # second bus between the columns, whose lines meet the first on metal3 jumpers in a
 # channel over the bank. The five shifters and the drivers are copies of one cell each.
 set ports {VP VN CTA CTX VS GND VDDL OKH IBVB PHI_P PHI_0 PHI_N SR FLIP FLIPH}
-set nets [concat $ports {php ph0 phn srh VB G1 G2 G3 G4 G5 GSR}]
+# Bus order, from the leaves outward. Each switch gate line lies between lines that are
+# quiet while it is off, because a neighbouring gate or phase line on a 1.6 um pitch kicks
+# an off gate by about 0.3 V (10 % of V_S). IBVB carries a few nA and lies between GND and VS.
+set nets {VP VN PHI_P PHI_0 PHI_N SR FLIP FLIPH php ph0 phn srh CTA GSR OKH G1 VB G2 VDDL G3 GND IBVB VS G4 CTX G5}
+set order2 {PHI_P PHI_0 PHI_N SR FLIP FLIPH OKH php ph0 phn VDDL srh CTA GSR VB G2 VS G3 GND G4}
 
 set instances {
     xsw   sshc_sw      0 {VP VP VN VN CTA CTA CTX CTX G1 G1 G2 G2 G3 G3 G4 G4 G5 G5 GSR GSR GND GND}
@@ -466,6 +470,8 @@ foreach {name cell column map} $instances {
     if {$column == 0} { set width [expr {max($width, $bx2 / 200.0)}]; continue }
     foreach {local net} $map { if {$net ni $inner} { lappend inner $net } }
 }
+set inner [concat [lmap net $order2 {expr {$net in $inner ? $net : [continue]}}] \
+    [lmap net $inner {expr {$net in $order2 ? [continue] : $net}}]]
 set right [expr {$width + 4.0 + [llength $inner] * 1.6 + 3.0}]
 set bus2 [dict create]
 set k 0
@@ -549,7 +555,8 @@ foreach net $ports {
 }
 
 # inner nets are labelled too, so that benches can probe the gates
-foreach net [lrange $nets [llength $ports] end] {
+foreach net $nets {
+    if {$net in $ports} continue
     set bx [dict get $bus $net]
     rect metal4 [expr {$bx - 0.4}] [expr {$top - 1.0}] [expr {$bx + 0.4}] $top
     label $net c metal4

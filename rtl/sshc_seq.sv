@@ -11,7 +11,7 @@ module sshc_seq (
     input  wire COND,
     input  wire POL,       // 1 when VP > VN
     input  wire VDDL_OK,
-    input  wire RESTART,   // restart timer wake; tied low until the timer exists
+    input  wire RESTART,   // restart timer wake, V_S domain, down-shifted
     output wire PHI_P,
     output wire PHI_0,
     output wire PHI_N,

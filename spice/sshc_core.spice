@@ -29,7 +29,4 @@ xdr   srh GSR CTA VB VS GND         sshc_bootdrv
 * switches and bank
 xsw   VP VN CTA CTX G1 G2 G3 G4 G5 GSR GND sshc_sw
 xbank CTA GND                       sshc_ctbank
-
-* wire-load estimates
-cw_cta CTA GND 0.3p
 .ends sshc_core

@@ -1,4 +1,7 @@
 ideal SSHC, bulk case: C_T = 100 C_P, run to convergence (400 flips)
+* ============================================================================
+* ideal_bulk.sp   ideal netlist, bulk case, 400 flips
+* ============================================================================
 .param ct=10n
 .include ideal_sshc.cir
 .control

@@ -1,4 +1,7 @@
 ideal SSHC, MEMS case: C_T = C_P, 10 flips
+* ============================================================================
+* ideal_mems.sp   ideal netlist, MEMS case, 10 flips
+* ============================================================================
 .param ct=100p
 .include ideal_sshc.cir
 .control

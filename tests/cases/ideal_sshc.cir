@@ -1,8 +1,6 @@
-* Ideal lossless one-stage SSHC: ideal switches and capacitors only, no kit device.
-* Included by ideal_mems.sp and ideal_bulk.sp, which set ct (C_T), nper (periods, two flips each).
-* Each 40 us period: an ideal rectifier sets V_PT = +V0 (0.5-2.5 us), flip A (V_PT > 0: phi_p 3-4 us,
-* phi_0 4.5-5.5 us, phi_n 6-7 us), then V_PT = -V0 (20.5-22.5 us), flip B (phi_n, phi_0, phi_p).
-* The measurement reads vp vn cta g1..g5 vs, named as in the transistor benches.
+* ============================================================================
+* ideal_sshc.cir   ideal lossless SSHC, switches and capacitors only
+* ============================================================================
 .param v0=3.0 cp=100p
 .model swm sw vt=2.5 vh=0.1 ron=10 roff=1e15
 * S1/S5 at 1 kohm (tau 50 ns against 1 us phases) so that the 10 ohm ground switch holds the low terminal
@@ -26,6 +24,9 @@ S2 vn 0 g2 0 swm
 S3 vp vn g3 0 swm
 S4 vp 0 g4 0 swm
 S5 vn cta g5 0 swt
+* Each 40 us period: the ideal rectifier sets V_PT = +V0 (0.5-2.5 us), flip A (phi_p 3-4 us,
+* phi_0 4.5-5.5 us, phi_n 6-7 us), then V_PT = -V0 (20.5-22.5 us), flip B (phi_n, phi_0, phi_p).
+* ct (C_T) and nper (periods) come from the including deck.
 Vcpos cpos 0 PWL(0 0 0.5u 0 0.51u 5 2.5u 5 2.51u 0 40u 0) r=0
 Vcneg cneg 0 PWL(0 0 20.5u 0 20.51u 5 22.5u 5 22.51u 0 40u 0) r=0
 * phi_p (S1, S2): flip A first phase, flip B last phase
