@@ -365,3 +365,81 @@ The beta-multiplier reference of 6.6 was brought back with a lower COND threshol
       current read at COND's edges, three corners) and ``signoff sim`` runs of ``zc_loop``,
       ``mems_flip`` (``--samples 20`` at ss_2v0_0c), ``gap``, ``bulk_flip``, ``bias_startup`` and
       ``cold_start`` in ``build/b``.
+
+7.2 Restart timer period under one MEMS period at ff
+----------------------------------------------------
+
+:Symptom: With its first sizing (ramp capacitor 9 x 9 um, five bulk units) the restart timer woke
+          after 99.5 us at ff_3v6_70c, under the 100 us MEMS vibration period.
+:Cause: The period goes as C dV / I. IBRT was 21.9 nA at ff against 13.8 nA at tt with the
+        earlier bias, and the trip V_SG is smaller hot, so the period was 0.54 of the tt one.
+:Fix: Ramp capacitor 10 x 10 um and six bulk units: 117 us and 6.2 ms at ff, 523 us and 28.1 ms
+      at ss with that bias. With the beta-multiplier bias the spread is narrower (186-315 us at
+      the crossings, ``doc/crossings.rst``).
+:Run: ``signoff sim`` of ``rtimer`` at each corner in ``build/rtimer``.
+
+7.3 Restart bench run time
+--------------------------
+
+:Symptom: The first ``rtimer`` deck took 8 min 52 s, and a ``restart`` deck holding three
+          circuits took 21 min at tt.
+:Cause: The MEMS cases woke every 0.2 ms through the whole 45 ms bulk record; three whole
+        circuits share one time step.
+:Fix: The MEMS cases of ``rtimer`` stop at 3 ms. ``restart`` keeps one circuit in CI (3.5 to 4 min)
+      and the EN toggle, the VDDL dips and the slow VDDL ramp move to ``make restart-long``.
+:Run: ``signoff sim`` of ``rtimer`` and ``restart`` at tt in ``build/rtimer``.
+
+8. Drawn switch core
+====================
+
+8.1 Stacked MIM bank against the metal4 rules
+---------------------------------------------
+
+:Symptom: The first drawn core matched in LVS but failed DRC in met4.2, met4.5b and m4.5ab (tens of
+          thousands of Magic errors), cap2m.8 and via3 spacing, all in the C_T bank.
+:Cause: The upper MIM (m3_2) of each unit was placed over the lower one so that its metal4 plate
+        came 0.38 um from the lower MIM's via3 strip, under the rule for wide metal4, and the
+        upper contact crossed the lower one.
+:Fix: The upper MIM is placed mirrored, so that its via4 strip sits on the other side. Its metal4
+      is then 0.96 um from the via3 strip and its edge lies on the lower contact's edge, which
+      puts that contact inside the upper capacitor (cap2m.8) and keeps 1.36 um to the via3 metal4
+      (cap2m.11, 1.34 um). Wires join the plates only at their rims.
+:Run: ``signoff run signoff/sshc_core.toml`` in ``build/core``.
+
+8.2 Bias line beside a phase line
+---------------------------------
+
+:Symptom: With the core simulated extracted, ``mems_flip`` at tt failed its bias-alive check: the
+          bias current dipped to -0.56 nA (10 nA with the schematic core), so fe was printed as 0.
+:Cause: The core's metal4 bus put IBVB (a few nA into the boost supply's mirror) beside PHI_P,
+        with 41 fF between them over the bus's length. Each phase edge kicked the shared bias
+        mirror.
+:Fix: IBVB runs between the GND and VS lines of the bus. The bias current then stays at 10.0 nA.
+:Run: ``signoff sim signoff/sshc.toml mems_flip --corner tt_3v0_27c`` and ``range_change`` in
+      ``build/m``.
+
+8.3 Gate lines beside each other
+--------------------------------
+
+:Symptom: With IBVB moved, ``mems_flip`` at tt stopped in the measurement: "the flip at 25.6 us
+          has 6 phase segments (p0pn0n): flips merged".
+:Cause: The switch gate lines G1 to G5 and GSR ran side by side on the bus (52 fF between
+        neighbours), and on the second bus each gate line lay beside another channel's phase line.
+        When G2 rose, G3 rose to 0.32 V, over the 10 % of V_S at which the measurement counts a
+        switch as on. S3 stays off at 0.32 V, but the gap between phases is defined by that
+        threshold.
+:Fix: Both bus orders are now explicit in the drawing script: every gate line lies between lines
+      that are quiet while it is off (OKH, VB, VDDL, GND, VS, CTX). ``mems_flip`` at tt then gives
+      fe 0.332 with ten flips in order.
+:Run: ``signoff sim signoff/sshc.toml mems_flip --corner tt_3v0_27c`` in ``build/m``, reading
+      the gate columns of ``mems_flip.txt`` around the first flip.
+
+8.4 core_gap stimulus out of order
+----------------------------------
+
+:Symptom: The first ``core_gap`` runs printed ``min_gap_ns = -1E+09`` (edges missing) at every
+          corner.
+:Cause: In both N, 0, P sequences the bench's 0 and P pulses came two clocks apart, and SR fell at
+        the start of the last phase instead of after the last gap. The core was not at fault.
+:Fix: Pulse times and SR windows as the sequencer makes them, and FLIP during the bulk flips.
+:Run: ``signoff sim signoff/sshc_core.toml core_gap --corner tt_3v0_27c`` in ``build/core``.
