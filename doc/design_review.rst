@@ -13,7 +13,8 @@ The plan was read three times before design work: a first round (R1-R9), a secon
 plan (C1-C4) and a review of the plan as changed by C1-C4 (D1-D5). Each finding is a failing case
 worked by hand. No limit was eased for any of them. The table below gives, for each finding, the
 fix taken, the test or run that covers it and its status in this repository. "Open" means the part
-or its run is not built yet, and the item stands in ``signoff/pending``.
+or its run is not built yet, and the item stands in ``signoff/pending``. Faults found later, on the
+drawn core and in the corner runs, are kept in the design failure notes.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +42,7 @@ or its run is not built yet, and the item stands in ``signoff/pending``.
      - Restart timer; flip benches start conducting with I_P at its peak and fail themselves if
        COND never rose or the flip count is wrong.
      - ``mems_flip`` self-checks; ``restart`` bench
-     - timer open (its input is tied low); self-checks built
+     - built; see section 2
    * - R3
      - No power-on reset: as VDDL ramps or sags, shifters freeze and flops power up at random.
      - serious
@@ -49,7 +50,7 @@ or its run is not built yet, and the item stands in ``signoff/pending``.
        sequencer; unused states decode to IDLE.
      - ``restart`` bench; logic bench from X; ``cold_start`` with VDDL at 0 V; the Icarus check
        (``make seq-check``) drops VDDL_OK mid-flip
-     - detector and RTL built; ``restart`` bench open
+     - built; the logic bench from X is open
    * - R4
      - A two-sided 1 uA trip window is finer than the ZC's offset: early trips flip twice, late
        trips leave SPASS on to drain C_S.
@@ -57,7 +58,7 @@ or its run is not built yet, and the item stands in ``signoff/pending``.
      - ZC turns off on the forward side; FLIP holds SPASS off and masks COND through the flip;
        arming only after blanking.
      - mismatch rows; ``restart`` bench; logic bench with a chattering COND
-     - FLIP and blanking built; mismatch runs open
+     - built; the logic bench is open
    * - R5
      - Transmission gates for S1/S5 have a dead zone around V_S/2 at 2.0 V, which caps bulk
        flip efficiency near 0.42-0.445.
@@ -72,7 +73,7 @@ or its run is not built yet, and the item stands in ``signoff/pending``.
      - serious
      - C_T's low plate is ground: S2 is VN-GND, S4 is VP-GND, the bank's bottom plate is GND.
      - ``mems_flip`` at ss_2v0_0c and its mismatch rows
-     - built; corner and mismatch runs open
+     - built; see section 2
    * - R7
      - ``quiescent`` from reset would miss a clock gate left open after a flip.
      - serious
@@ -137,7 +138,7 @@ or its run is not built yet, and the item stands in ``signoff/pending``.
      - SR closes one clock before the first phase and opens at the end of the last gap.
      - ``make seq-check`` (SR leads by a clock, falls after the last gap); ``bulk_flip``
        gate_max_v at ff_3v6_70c with 50 ns skew
-     - RTL built and checked in Icarus; skew run open
+     - built; see section 2
    * - D3
      - A ZC that is stable with 100 pF can ring with 4.7 nF.
      - serious
@@ -155,13 +156,15 @@ or its run is not built yet, and the item stands in ``signoff/pending``.
      - minor
      - V_BMAX about 2.6 V.
      - ``mems_flip`` gate_max_v with a range change
-     - clamp built; range-change run open
+     - built; see section 2
 
 2. Status of the runs
 =====================
 
-The runs that cover the findings gave the figures below, all on the schematic. "CI" is the sign-off run of a
-clean clone; "sim" is one ``signoff sim`` run of the bench at the corner named.
+The runs that cover the findings gave the figures below. The switch core is simulated from its
+extracted layout (capacitance only) in every whole-circuit bench, and the other blocks from their
+schematics. "CI" is the sign-off run of a clean clone of commit db26a20; "sim" is one
+``signoff sim`` run of the bench at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -171,32 +174,53 @@ clean clone; "sim" is one ``signoff sim`` run of the bench at the corner named.
      - Figure
      - Run
    * - R1
-     - Cold start to 2.0 V in 3.24 ms (tt), 3.34 ms (ss), 3.20 ms (ff); the ZC takes SPASS over at
-       0.97, 1.08 and 0.80 V. The largest p+/n-well forward bias is 0.48 V (tt and ss) and 0.39 V
-       (ff), at SPASS's well, over the project's 0.4 V row: open.
+     - Cold start to 2.0 V in 3.34 ms (tt), 3.44 ms (ss), 3.30 ms (ff); the ZC takes SPASS over at
+       1.02, 1.11 and 0.87 V. The largest p+/n-well forward bias is 0.48 V (tt), 0.52 V (ss) and
+       0.38 V (ff), at SPASS's well for about 2 us as the ZC takes over, over the project's 0.4 V
+       row: open, with its attempts in the design failure notes.
      - ``cold_start``, sim (signoff refuses the deck in CI, listed as a tool row)
+   * - R2, R3, R4
+     - From rest with V_S above the swing, the restart timer woke a flip after 250.6 us (tt) and
+       167.6 us (ff), with no hang and no two phases on at once; after I_P is cut mid-conduction
+       SPASS opens and the V_S current falls to 0.136 uA (tt) and 0.201 uA (ff). With a 1 ms VDDL
+       ramp, VDDL_OK rose at 1.41 V and five flips followed, none before it, with no hang and no
+       overlap (tt). The EN toggle, a VDDL dip in each phase and the 10 us ramp gave no hang and no
+       overlap at tt on the schematic core with the earlier bias; their rerun with the extracted
+       core was stopped after 27 min at 74 us of its record and is open. COND falls 0.4 to 1.2 us
+       ahead of the reversal at every crossing.
+     - ``restart``, CI; ``restart_ramp`` and ``restart_long`` at tt, sim; ``zc_trip`` at the
+       crossings
    * - R2, R7, R9
      - ``mems_flip`` fails itself unless COND rose before the first crossing and the bias current
-       stays above 5 nA; both checks held at the three corners. Quiescent 0.244 uA after two
-       flips. Bias start-up met at every corner (6.2 nA and 21.7 us at ss, the worst).
+       stays above 5 nA; both checks held at the three corners and in all 40 mismatch samples.
+       Quiescent 0.407 uA after two flips. Bias start-up met at every corner and crossing (9.1 nA
+       and 29.0 us at ss, the worst corner).
      - ``mems_flip``, ``quiescent``, ``bias_startup``, CI
    * - R5, D2
-     - Bulk flips from near steady state: 0.489 and 0.487 at tt, order correct; the switch row's
-       bulk path is 81-106 ohm with SR at 0.35-0.37 of it.
-     - ``bulk_flip`` sim; ``sw_ron``
+     - Bulk flips from near steady state with SR 50 ns behind the phases: 0.491 and 0.489 (tt),
+       0.488 and 0.484 (ss), 0.493 and 0.491 (ff), order correct; largest gate voltage 4.13 V.
+       The switch row's bulk path is 71-126 ohm over the crossings with SR at 0.35-0.37 of it.
+     - ``bulk_flip``, CI; ``sw_ron`` at the crossings
    * - R6, C4
-     - MEMS flip efficiency 0.331, 0.353 and 0.313 at tt, ss and ff with 470 nF fitted on CTX.
+     - MEMS flip efficiency 0.332, 0.344 and 0.320 at tt, ss and ff with 470 nF fitted on CTX;
+       0.341-0.346 over the 20 mismatch samples at ss_2v0_0c, order correct in every one.
      - ``mems_flip``, CI
    * - R8
-     - One ``mems_flip`` in 2 min 38 s; the whole CI run in 29 min.
-     - ``mems_flip`` sim, CI
+     - One ``mems_flip`` in about 3 min; the whole CI run in 49.6 min, of which the 40 mismatch
+       samples take the largest share.
+     - CI
    * - C1, D1, D3
-     - Loop phase margin 61.8, 80.7 and 51.5 deg (worst of the four loads); the drop is held at
-       71-93 mV at 18.8 uA, above the planned 40 mV, and the loop gain stays under 0 dB at high
-       current. The onset transient keeps the drop at 71-92 mV after blanking. Mismatch: 5 of 20
-       samples at ss met; the rest fail on the bias current's spread (open).
-     - ``zc_loop``, ``mems_flip`` mismatch, CI
-   * - C3
-     - Largest gate voltage of any switch or boosted-driver device: 4.50 V (tt), 3.32 V (ss),
-       4.73 V (ff, V_S = 3.6 V).
-     - ``mems_flip``, CI
+     - Loop phase margin 59.6, 66.9 and 53.9 deg (worst of the four loads), 53.5 deg at the worst
+       crossing; the drop is held at 76-85 mV at 18.8 uA, above the planned 40 mV. Mismatch at
+       ff_3v6_70c, where the drop is smallest: all 20 samples in order, flip efficiency
+       0.318-0.320.
+     - ``zc_loop``, ``mems_flip`` mismatch at ss and ff, CI
+   * - C3, D5
+     - Largest gate voltage of any switch or boosted-driver device: MEMS 4.37, 3.26, 4.51 V; first
+       MEMS flips after the bulk range 4.57, 3.41, 4.77 V (tt, ss, ff); 5.21 V in the switch row
+       at the ss, 3.6 V, 0 C crossing.
+     - ``mems_flip``, ``range_change``, CI; ``sw_flip`` at the crossings
+   * - C2, D4
+     - The synchroniser passes the Icarus check; the kit-cell sweep of COND's edges across CLK is
+       open.
+     - ``make seq-check``

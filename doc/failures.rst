@@ -443,3 +443,29 @@ The beta-multiplier reference of 6.6 was brought back with a lower COND threshol
         the start of the last phase instead of after the last gap. The core was not at fault.
 :Fix: Pulse times and SR windows as the sequencer makes them, and FLIP during the bulk flips.
 :Run: ``signoff sim signoff/sshc_core.toml core_gap --corner tt_3v0_27c`` in ``build/core``.
+
+9. Open rows
+============
+
+9.1 SPASS well forward-biased as the ZC takes over (three attempts)
+-------------------------------------------------------------------
+
+:Symptom: ``cold_start`` prints a largest p+/n-well forward bias of 0.48 V (tt), 0.52 V (ss) and
+          0.38 V (ff) with the drawn core (0.44, 0.51 and 0.40 V with its schematic), over the
+          project's 0.4 V row at tt and ss, at SPASS's well.
+:Cause: A saved record at ss_2v0_0c puts the peak exactly where the ZC comes alive
+        (1.578 ms, V_S = 1.11 V). SPG falls from 1.5 to 0.8 V in about 1 us and pulls the floating
+        well (VMAX) down through SPASS's gate capacitance, from 1.54 to 1.30 V, while VR is at
+        1.73 V; MPW3 then ties the well back to VR within about 2 us. Before that moment the well
+        sits above V_S and VR - VMAX stays under 0.2 V.
+:Fix: Not found; the row stays open with its best figure. Attempt 1 added a small NMOS follower
+      from VR to the well in DCS's deep n-well (W = 1, L = 0.5), on the view that the well lagged
+      VR: 0.44 V (tt) and 0.52 V (ss), against 0.44 and 0.51 V before. Attempt 2 put a 200 fF MIM
+      capacitor from the well to VS, so that SPG's fall moves the well less, with a W = 10 follower
+      to charge it: 0.45 V (tt) and 0.49 V (ss), against 0.48 and 0.52 V before with the drawn
+      core. Attempt 3 made DCS five times wider (W = 100), so that VR rises less above VS: 0.31 V
+      (tt) but 0.55 V (ss). None was kept. The charge that crosses the junction is that of the
+      coupling (tens of fC a take-over), not the cold-start current of the design review's case
+      R1. A well switch that acts below a threshold of |VR - VS| is the remaining way.
+:Run: ``signoff sim`` of ``cold_start`` at tt and ss in scratch trees, and a copy of its deck
+      writing VR, VS, VMAX and SPG.

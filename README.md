@@ -19,39 +19,48 @@ phases (phi_p, phi_0, phi_n, ordered by polarity). Two ranges are served: MEMS (
 
 ## 1. Results
 
-Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads,
-hand-written SPICE above them), at the typical corner tt_3v0_27c unless stated, and from the run named beside it.
-No block is drawn yet, so no figure comes from an extracted layout.
+The switch core (up-shifters, drivers, boosted drivers, S1-S5, SR and the C_T bank) is drawn in Magic
+(`layout/sshc_core.tcl`, 331.6 x 589.9 um, picture in `doc/sshc_core_layout.png`). It has no DRC error in Magic
+or KLayout and matches its schematic in LVS. Every whole-circuit bench simulates its extracted netlist
+(capacitance only); the other blocks are schematics (xschem leaves with junction areas and estimated wire loads,
+hand-written SPICE above them). "CI" is `signoff run` on a clean clone (commit db26a20, 49.6 min on 8 shared
+cores); "sim" is `signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0`.
 
-The table below gives each row of the specification that has a transistor bench, and the figures of the
-whole-circuit benches that serve the later model. "CI" is `signoff run signoff/sshc.toml` on a clean clone;
-"sim" is `signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0`.
+The table below gives each row with a transistor bench, the project's own rows and the figures that serve the
+later model.
 
 | figure | tt_3v0_27c | ss_2v0_0c | ff_3v6_70c | limit | run |
 |---|---|---|---|---|---|
-| MEMS flip efficiency, worse of flips 9 and 10 (`mems_flip.fe`) | 0.331 | 0.353 | 0.313 | >= 0.28 | CI |
+| MEMS flip efficiency, worse of flips 9 and 10 (`mems_flip.fe`) | 0.332 | 0.344 | 0.320 | >= 0.28 | CI |
 | MEMS flips, order correct (`flips`, `order_ok`) | 10, 1 | 10, 1 | 10, 1 | 10, 1 | CI |
-| largest gate voltage of any switch or boosted-driver device (`gate_max_v`) | 4.50 V | 3.32 V | 4.73 V | <= 5.5 V | CI |
-| least gap between phases at the switch gates (`gap.min_gap_ns`) | 489.6 ns | 482.6 ns | 490.6 ns | >= 5 ns | CI |
-| quiescent current, V_S and VDDL (`quiescent.iq_ua`) | 0.244 uA | | | <= 1 uA | CI |
-| cold start to 2.0 V, 10 nF (`cold_start.t_2v0_ms`) | 3.24 ms | 3.34 ms | 3.20 ms | <= 6 ms | sim |
-| V_S at which the ZC takes SPASS over (`vs_zc_alive_v`) | 0.97 V | 1.08 V | 0.80 V | | sim |
-| largest p+/n-well forward bias in cold start (`pwell_fwd_max_v`) | 0.48 V | 0.48 V | 0.39 V | <= 0.4 V (own row) | sim |
-| bias current after start-up, worst ramp (`bias_startup.ibias_na`) | 13.8 nA | 6.2 nA | 21.8 nA | >= 5 nA | CI |
-| bias settling, worst ramp (`bias_startup.t_settle_us`) | 9.2 us | 21.7 us | 6.7 us | <= 200 us | CI |
-| phase margin of the ZC loop, worst of four loads (`zc_loop.pm_deg`) | 61.8 deg | 80.7 deg | 51.5 deg | >= 45 deg | CI |
-| bulk flip efficiency, flip 1 and flip 2 from near steady state (`bulk_flip`) | 0.489, 0.487 | | | model row later | sim |
-| MEMS mismatch, 20 fixed seeds (`mc_phase_order`, `mc_mems_fe`) | | 5 of 20 met | | order 1, fe >= 0.25 | CI |
+| MEMS mismatch, 20 fixed seeds: order, flip efficiency (`mc_phase_order`, `mc_mems_fe`) | | all 1, 0.341-0.346 | all 1, 0.318-0.320 (own rows) | 1, >= 0.25 | CI |
+| least gap between phases at the switch gates, core extracted (`gap.min_gap_ns`) | 483.0 ns | 468.3 ns | 485.8 ns | >= 5 ns | CI |
+| least gap, drawn core alone (`sshc_core`: `core_gap.min_gap_ns`) | 483.1 ns | 466.6 ns | 485.4 ns | >= 5 ns | CI |
+| quiescent current, V_S and VDDL (`quiescent.iq_ua`) | 0.407 uA | | | <= 1 uA | CI |
+| cold start to 2.0 V, 10 nF (`cold_start.t_2v0_ms`) | 3.34 ms | 3.44 ms | 3.30 ms | <= 6 ms | sim |
+| V_S at which the ZC takes SPASS over (`vs_zc_alive_v`) | 1.02 V | 1.11 V | 0.87 V | | sim |
+| largest p+/n-well forward bias in cold start (`pwell_fwd_max_v`) | 0.48 V | 0.52 V | 0.38 V | <= 0.4 V (own row, open) | sim |
+| bias current after start-up, worst of three starts (`bias_startup.ibias_na`) | 11.8 nA | 9.1 nA | 15.1 nA | >= 5 nA | CI |
+| bias settling (`bias_startup.t_settle_us`) | 22.8 us | 29.0 us | 21.1 us | <= 200 us | CI |
+| phase margin of the ZC loop, worst of four loads (`zc_loop.pm_deg`) | 59.6 deg | 66.9 deg | 53.9 deg | >= 45 deg | CI |
+| largest gate voltage, MEMS, range change, bulk with SR 50 ns late (`gate_max_v`) | 4.37, 4.57, 4.13 V | 3.26, 3.41, 3.14 V | 4.51, 4.77, 4.13 V | <= 5.5 V (own rows) | CI |
+| restart from rest: flips, wake, hang, two phases at once (`restart`) | 3, 250.6 us, 0, 0 | | 2, 167.6 us, 0, 0 | >= 1, -, 0, 0 (own rows) | CI |
+| V_S current after I_P is cut mid-conduction (`restart.iq_cut_ua`) | 0.136 uA | | 0.201 uA | <= 1 uA (own row) | CI |
+| bulk flip efficiency, flip 1 and 2 from near steady state (`bulk_flip`) | 0.491, 0.489 | 0.488, 0.484 | 0.493, 0.491 | model row later | CI |
 | ideal MEMS and bulk flip efficiency (`ideal_flip`) | 0.333333, 0.497318 | | | 1/3, 100/201 +- 0.005 | CI |
 
-Of the 20 mismatch samples, 11 flipped in order with flip efficiency 0.357 to 0.378 but failed the bench's own
-bias-alive check (bias current under 5 nA), and 4 found no flip; the cause, a reference current that spreads from
-0.15 to 22 nA in mismatch, is open and listed in `signoff/pending` with every other unmet row. The regulated drop
-of SPASS at 18.8 uA is 71 to 93 mV against the planned 40 mV, and at high current the ZC loop's gain stays under
-0 dB (no crossover, printed as 180 deg). One `mems_flip` run (500 us, RTL sequencer) takes 2 min 38 s at tt on
-one thread; the whole CI run took 29 min on 8 shared cores. The sequencer synthesises to 117 kit cells
-(1186 um2). Not yet built: the real-number model, the logic bench and reset test, the OpenROAD flow, the restart
-timer, the drawn core and the planted faults of circuits, layout and logic.
+The cold-start row is judged by `signoff sim` only, because the sign-off refuses a deck that never uses the
+corner's supply (the bench has no V_S source by design); it stands in `signoff/pending` as a tool row. The
+largest p+/n-well forward bias (0.52 V at ss) is open: it occurs for about 2 us as the ZC takes SPASS over and
+pulls SPASS's floating well down through the gate capacitance. The regulated drop of SPASS at 18.8 uA is 76 to
+85 mV. COND rises at 3.0 to 3.4 uA and falls at 1.1 to 1.7 uA of SPASS current, 0.4 to 1.2 us ahead of the
+reversal at 10 kHz. The restart timer wakes a flip 186 to 315 us (MEMS) or 10 to 17 ms (bulk) after the last
+COND rise, at the corners and crossings. Each block's shortest bench was also run at five corner crossings
+(`make -j4 crossings`, results in `doc/crossings.rst`); every block worked and every row it serves was met.
+Planted faults: a ZC input wired to V_S (caught by `range_change_flips`), S3 drawn with the 1.8 V generator
+(caught by LVS of the core) and the measurement with before and after swapped (caught by both ideal rows).
+Not yet built: the real-number model, the logic bench and reset test, the OpenROAD flow, the kit-cell sweep
+bench and the planted logic fault.
 
 ## 2. Two commands on a fresh machine
 
