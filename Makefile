@@ -56,6 +56,17 @@ seq-check: build/rtl/seq_tb.vvp
 	vvp -n $< | tee build/rtl/seq_tb.log
 	@grep -q '^[0-9]* passed, 0 failed' build/rtl/seq_tb.log
 
+# Outputs after reset from unknown inputs and flops, by EN and by VDDL_OK.
+.PHONY: reset-check
+reset-check:
+	tclsh tests/rtl/reset.tcl build/rtl/reset
+
+# ---- sequencer through the stock OpenROAD flow ----------------------------------------------
+# Rebuilds build/orfs from nothing and prints route violations and slack at both corners.
+.PHONY: flow
+flow:
+	tclsh flow/run_flow.tcl
+
 # ---- drawn switch core ----------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := sshc_lsup sshc_drv sshc_bootdrv sshc_vbgen sshc_sw sshc_ctbank
