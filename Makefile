@@ -61,6 +61,11 @@ seq-check: build/rtl/seq_tb.vvp
 reset-check:
 	tclsh tests/rtl/reset.tcl build/rtl/reset
 
+# The sequencer in the loop with the real-number model, and its fault cases.
+.PHONY: logic-check
+logic-check:
+	tclsh tests/rtl/logic_bench.tcl build/rtl/logic_bench
+
 # ---- sequencer through the stock OpenROAD flow ----------------------------------------------
 # Rebuilds build/orfs from nothing and prints route violations and slack at both corners.
 .PHONY: flow

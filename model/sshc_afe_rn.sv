@@ -1,0 +1,293 @@
+// ============================================================================
+// sshc_afe_rn.sv   real-number piezo, bridge, ZC, switches and C_T
+// ============================================================================
+`timescale 1ns / 1ps
+`default_nettype none
+
+module sshc_afe_rn (
+    input  wire  phi_p,
+    input  wire  phi_0,
+    input  wire  phi_n,
+    input  wire  sr,
+    input  wire  flip,
+    input  wire  bulk,        // bench piezo and C_T: 1 = bulk range
+    output logic cond,
+    output logic pol
+);
+  // ---- bench ------------------------------------------------------------------------
+  localparam real PI     = 3.14159265358979;
+  localparam real R_P    = 10.0e6;
+  localparam real C_X    = 470.0e-9;      // fitted on CTX in both ranges
+  localparam real DT_FINE = 10.0e-9;
+
+  real i_amp, freq, c_p, dt_coarse;
+
+  // ---- block parameters ---------------------------------------------------------------
+  // One 'name value' line each, written by the characterisation at this corner.
+  string names [$];
+  real   values [$];
+  localparam int NRON = 8;
+  real v_s, v_on, c_t, c_vp, v_pol;
+  real i_rise, i_fall, t_rise, t_fall;
+  real r_s2, r_s4, ron_vstep;
+  localparam int S1 = 0, S3 = 1, S5 = 2, SR = 3;
+  real ron_table [4][NRON];
+
+  function automatic string switch_name(input int switch_index);
+    case (switch_index)
+      S1:      return "s1";
+      S3:      return "s3";
+      S5:      return "s5";
+      default: return "sr";
+    endcase
+  endfunction
+
+  function automatic real param(input string key);
+    foreach (names[k]) if (names[k] == key) return values[k];
+    $fatal(1, "parameter %s missing", key);
+    return 0.0;
+  endfunction
+
+  task automatic read_params;
+    string path, key;
+    int    fd, items;
+    real   value;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "no parameter file: run with +params=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "cannot open parameter file %s", path);
+    while (!$feof(fd)) begin
+      items = $fscanf(fd, "%s %f\n", key, value);
+      if (items == -1) break;
+      if (items != 2) $fatal(1, "%s: bad line near '%s'", path, key);
+      names.push_back(key);
+      values.push_back(value);
+    end
+    $fclose(fd);
+
+    v_s       = param("v_s");
+    v_on      = param("v_on");
+    c_t       = param("c_t");
+    c_vp      = param("c_vp");
+    v_pol     = param("v_pol");
+    i_rise    = param("i_cond_rise");
+    i_fall    = param("i_cond_fall");
+    t_rise    = param("t_cond_rise");
+    t_fall    = param("t_cond_fall");
+    r_s2      = param("s2.ron");
+    r_s4      = param("s4.ron");
+    ron_vstep = param("ron_vstep");
+    for (int s = 0; s < 4; s++)
+      for (int k = 0; k < NRON; k++)
+        ron_table[s][k] = param($sformatf("%s.ron.%0d", switch_name(s), k));
+  endtask
+
+  // On-resistance at source voltage v, linear in the table and held at its ends.
+  function automatic real ron(input int switch_index, input real v);
+    real x;
+    int  k;
+    x = v / ron_vstep;
+    if (x <= 0.0) return ron_table[switch_index][0];
+    if (x >= NRON - 1) return ron_table[switch_index][NRON-1];
+    k = $rtoi(x);
+    return ron_table[switch_index][k]
+         + (ron_table[switch_index][k+1] - ron_table[switch_index][k]) * (x - k);
+  endfunction
+
+  function automatic real min2(input real a, input real b);
+    return a < b ? a : b;
+  endfunction
+
+  // ---- state ------------------------------------------------------------------------
+  // The sequencer's outputs as seen for the coming step. The loop starts after the bench's
+  // reset and stops on an unknown output, because X in a step's condition gives a step of 0.
+  bit  on_p, on_0, on_n, on_sr, on_flip;
+  real t, h;
+  real v_pt;          // VP - VN
+  real v_ct;          // CTA, the 100 pF bank
+  real v_cx;          // CTX, the external capacitor
+  real i_c;           // SPASS current into V_S
+  bit  zc_on;         // comparator state before its delay
+  real cond_due;      // time of the pending COND edge, or -1
+  bit  cond_next;
+
+  // Charge sharing through r for a step h: the charge-weighted mean holds and the
+  // difference decays with tau = r c1 c2 / (c1 + c2), exact for any step.
+  task automatic share(inout real v1, input real c1, inout real v2, input real c2,
+                       input real r, input real step);
+    real mean, diff;
+    mean = (c1 * v1 + c2 * v2) / (c1 + c2);
+    diff = (v1 - v2) * $exp(-step * (c1 + c2) / (r * c1 * c2));
+    v1   = mean + diff * c2 / (c1 + c2);
+    v2   = mean - diff * c1 / (c1 + c2);
+  endtask
+
+  // Terminal voltages: the bridge or a closed S2/S4 holds the low terminal at ground.
+  function automatic real v_p_node();
+    return on_n ? 0.0 : (on_p ? v_pt : (v_pt > 0.0 ? v_pt : 0.0));
+  endfunction
+  function automatic real v_n_node();
+    return on_p ? 0.0 : (on_n ? -v_pt : (v_pt < 0.0 ? -v_pt : 0.0));
+  endfunction
+
+  // ---- one step ---------------------------------------------------------------------
+  task automatic advance(input real step);
+    real c_pe, i_mid, d, v_lim, v_new, v_t, i_old, r_path, v_low;
+    bit  lumped;
+    c_pe  = c_p + c_vp;
+    i_mid = i_amp * $cos(2.0 * PI * freq * (t + 0.5 * step));
+    i_old = i_c;
+    i_c   = 0.0;
+
+    if (!(on_p | on_0 | on_n)) begin
+      // piezo alone, then the bridge and SPASS clamp into V_S unless FLIP holds SPASS off
+      d     = $exp(-step / (R_P * c_pe));
+      v_new = v_pt * d + i_mid * R_P * (1.0 - d);
+      v_lim = v_s + v_on;
+      if (!on_flip && (v_new > v_lim || v_new < -v_lim)) begin
+        i_c   = c_pe * ((v_new > 0.0 ? v_new : -v_new) - v_lim) / step;
+        v_new = v_new > 0.0 ? v_lim : -v_lim;
+      end
+      v_pt = v_new;
+    end else begin
+      v_pt = v_pt + i_mid * step / c_pe;
+    end
+
+    // SR in series joins CTA to CTX. Its own time constant (tens of ns on the bank) is far
+    // below the phase's, so with a phase on the two are lumped behind S1 + SR + S2.
+    lumped = on_sr && (on_p || on_n);
+    if (lumped) begin
+      v_t  = (c_t * v_ct + C_X * v_cx) / (c_t + C_X);
+      v_ct = v_t;
+      v_cx = v_t;
+    end
+
+    if (on_p) begin
+      v_low  = min2(v_pt, v_ct);
+      r_path = ron(S1, v_low) + r_s2 + (lumped ? ron(SR, v_ct) : 0.0);
+      if (lumped) begin
+        share(v_pt, c_pe, v_t, c_t + C_X, r_path, step);
+        v_ct = v_t;
+        v_cx = v_t;
+      end else
+        share(v_pt, c_pe, v_ct, c_t, r_path, step);
+    end
+    if (on_n) begin
+      v_new  = -v_pt;
+      v_low  = min2(v_new, v_ct);
+      r_path = ron(S5, v_low) + r_s4 + (lumped ? ron(SR, v_ct) : 0.0);
+      if (lumped) begin
+        share(v_new, c_pe, v_t, c_t + C_X, r_path, step);
+        v_ct = v_t;
+        v_cx = v_t;
+      end else
+        share(v_new, c_pe, v_ct, c_t, r_path, step);
+      v_pt = -v_new;
+    end
+    if (on_0)
+      v_pt = v_pt * $exp(-step / (ron(S3, 0.0) * c_pe));
+    if (on_sr && !lumped)
+      share(v_ct, c_t, v_cx, C_X, ron(SR, min2(v_ct, v_cx)), step);
+
+    // ZC: hysteresis on SPASS current, COND after the comparator's delay. The crossing is
+    // placed inside the step by interpolation of the current.
+    if (!zc_on && i_c > i_rise) begin
+      zc_on     = 1'b1;
+      cond_next = 1'b1;
+      cond_due  = t + step * (i_rise - i_old) / (i_c - i_old) + t_rise;
+    end else if (zc_on && i_c < i_fall) begin
+      zc_on     = 1'b0;
+      cond_next = 1'b0;
+      cond_due  = t + step * (i_old - i_fall) / (i_old - i_c) + t_fall;
+    end
+  endtask
+
+  // ---- record for the flip-efficiency measurement -------------------------------------
+  // A closed switch's gate is written at V_S above its lower channel terminal, an open one at 0.
+  int  record_fd;
+  real record_from;
+
+  task automatic write_record;
+    real vp, vn;
+    vp = v_p_node();
+    vn = v_n_node();
+    $fdisplay(record_fd, "%.9e %.6e %.6e %.6e %.4e %.4e %.4e %.4e %.4e %.6e", t, vp, vn, v_ct,
+              on_p ? min2(vp, v_ct) + v_s : 0.0, on_p ? v_s : 0.0,
+              on_0 ? min2(vp, vn) + v_s : 0.0,
+              on_n ? v_s : 0.0, on_n ? min2(vn, v_ct) + v_s : 0.0, v_s);
+  endtask
+
+  // ---- analog loop --------------------------------------------------------------------
+  real t_stop;
+  bit  running = 1'b0;
+  bit  busy, was_busy = 1'b0, first_line = 1'b1;
+
+  initial begin
+    string record_path;
+    read_params();
+    cond = 1'b0;
+    pol  = 1'b1;
+    #5;                      // after the bench's reset edge
+    if (bulk) begin
+      i_amp = 17.7e-6; freq = 200.0;  c_p = 4.7e-9; dt_coarse = 1.0e-6;
+    end else begin
+      i_amp = 18.8e-6; freq = 10.0e3; c_p = 100.0e-12; dt_coarse = 100.0e-9;
+    end
+    if (!$value$plusargs("t_stop=%f", t_stop)) $fatal(1, "no +t_stop=SECONDS");
+    if (!$value$plusargs("record_from=%f", record_from)) record_from = 0.0;
+    if (!$value$plusargs("record=%s", record_path)) $fatal(1, "no +record=FILE");
+    record_fd = $fopen(record_path, "w");
+    if (record_fd == 0) $fatal(1, "cannot write %s", record_path);
+    $fdisplay(record_fd, "time vp vn cta g1 g2 g3 g4 g5 vs");
+
+    // conducting start with C_T empty, as the transistor benches start
+    v_pt     = v_s + v_on;
+    v_ct     = 0.0;
+    v_cx     = 0.0;
+    zc_on    = 1'b0;
+    cond_due = -1.0;
+    running  = 1'b1;
+
+    forever begin
+      t = $realtime;
+      t = t * 1.0e-9;
+      if (cond_due >= 0.0 && t >= cond_due - 1.0e-13) begin
+        cond     = cond_next;
+        cond_due = -1.0;
+        #0.001;              // the sequencer answers a COND edge at once (FLIP)
+        t = $realtime;
+        t = t * 1.0e-9;
+      end
+      pol = v_pt > v_pol;
+      if (t >= t_stop) break;
+
+      on_p    = phi_p !== 1'b0;
+      on_0    = phi_0 !== 1'b0;
+      on_n    = phi_n !== 1'b0;
+      on_sr   = sr !== 1'b0;
+      on_flip = flip !== 1'b0;
+      // one net at a time: Icarus reports a concatenation of nets as unknown
+      if ($isunknown(phi_p) || $isunknown(phi_0) || $isunknown(phi_n) || $isunknown(sr)
+          || $isunknown(flip))
+        $fatal(1, "sequencer output unknown at %.3e s", t);
+
+      h = (on_p | on_0 | on_n | on_sr | on_flip) ? DT_FINE : dt_coarse;
+      if (cond_due >= 0.0 && t + h > cond_due) h = cond_due - t;
+      if (h < 1.0e-12) h = 1.0e-12;
+      // Between flips only the coarse steps next to a flip are written: the measurement
+      // needs V_PT and the gates around each phase edge, not the conduction between.
+      busy = on_p | on_0 | on_n | on_sr | on_flip;
+      if (t >= record_from && (busy || was_busy || first_line)) begin
+        write_record();
+        first_line = 1'b0;
+      end
+      was_busy = busy;
+      advance(h);
+      #(h * 1.0e9);
+    end
+    write_record();
+    $fclose(record_fd);
+    running = 1'b0;
+  end
+endmodule
+
+`default_nettype wire
