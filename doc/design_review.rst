@@ -49,8 +49,8 @@ drawn core and in the corner runs, are kept in the design failure notes.
      - VDDL-good detector in the V_S domain forces every up-shifter output low and resets the
        sequencer; unused states decode to IDLE.
      - ``restart`` bench; logic bench from X; ``cold_start`` with VDDL at 0 V; the Icarus check
-       (``make seq-check``) drops VDDL_OK mid-flip
-     - built; the logic bench from X is open
+       (``make seq-check``) drops VDDL_OK mid-flip; the Icarus reset test
+     - built; see section 2
    * - R4
      - A two-sided 1 uA trip window is finer than the ZC's offset: early trips flip twice, late
        trips leave SPASS on to drain C_S.
@@ -58,15 +58,16 @@ drawn core and in the corner runs, are kept in the design failure notes.
      - ZC turns off on the forward side; FLIP holds SPASS off and masks COND through the flip;
        arming only after blanking.
      - mismatch rows; ``restart`` bench; logic bench with a chattering COND
-     - built; the logic bench is open
+     - built; see section 2
    * - R5
      - Transmission gates for S1/S5 have a dead zone around V_S/2 at 2.0 V, which caps bulk
        flip efficiency near 0.42-0.445.
      - serious
      - S1, S5 and SR are NMOS with bootstrapped gates; the model takes R_on against the source
        voltage.
-     - ``bulk_flip`` at every corner against the model
-     - switches built; see section 2
+     - ``bulk_flip`` at every corner against the model; the model's characterisation of each
+       switch over 0 to V_S
+     - built; see section 2
    * - R6
      - In the last MEMS phase below about 2.5 V no bridge NMOS holds the low terminal; the
        floating common mode cuts S1/S5's overdrive.
@@ -129,15 +130,16 @@ drawn core and in the corner runs, are kept in the design failure notes.
      - COND rises at about 30 mV; arming only if COND is high at the end of blanking; each rise
        restarts the 16-clock MEMS blanking.
      - ``zc_loop`` onset transient; ``make seq-check`` (a dip inside blanking, a conduction
-       shorter than blanking); ``mems_flip`` order_ok
-     - RTL built and checked in Icarus; see section 2
+       shorter than blanking); logic bench (dips inside and after blanking); ``mems_flip``
+       order_ok
+     - built; see section 2
    * - D2
      - In bulk, S1 leading SR dumps C_P into the 100 pF bank and lifts the boosted gates to
        about 6.4 V.
      - serious
      - SR closes one clock before the first phase and opens at the end of the last gap.
-     - ``make seq-check`` (SR leads by a clock, falls after the last gap); ``bulk_flip``
-       gate_max_v at ff_3v6_70c with 50 ns skew
+     - ``make seq-check`` and the logic bench (SR leads by a clock, falls after the last gap);
+       ``bulk_flip`` gate_max_v at ff_3v6_70c with 50 ns skew
      - built; see section 2
    * - D3
      - A ZC that is stable with 100 pF can ring with 4.7 nF.
@@ -164,7 +166,8 @@ drawn core and in the corner runs, are kept in the design failure notes.
 The runs that cover the findings gave the figures below. The switch core is simulated from its
 extracted layout (capacitance only) in every whole-circuit bench, and the other blocks from their
 schematics. "CI" is the sign-off run of a clean clone of commit db26a20; "sim" is one
-``signoff sim`` run of the bench at the corner named.
+``signoff sim`` run of the bench at the corner named (the model, logic and flow rows on commit
+b3c4f6b).
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +203,15 @@ schematics. "CI" is the sign-off run of a clean clone of commit db26a20; "sim" i
      - Bulk flips from near steady state with SR 50 ns behind the phases: 0.491 and 0.489 (tt),
        0.488 and 0.484 (ss), 0.493 and 0.491 (ff), order correct; largest gate voltage 4.13 V.
        The switch row's bulk path is 71-126 ohm over the crossings with SR at 0.35-0.37 of it.
-     - ``bulk_flip``, CI; ``sw_ron`` at the crossings
+       The model, with each switch characterised over 0 to V_S on the extracted core, gives
+       0.496 after 300 bulk flips at all three corners.
+     - ``bulk_flip``, CI; ``sw_ron`` at the crossings; ``model``, sim
+   * - R3, R4, D1, D2
+     - The logic bench around the model fails none of its checks: normal flips in both ranges
+       and polarities, COND dips inside and after blanking, COND chattering while armed, POL and
+       RANGE changing mid-flip, EN and VDDL_OK dropping mid-flip, restart wakes and a start from
+       unknown inputs and flops. The Icarus reset test leaves none of 80 outputs unknown.
+     - ``logic_bench``, ``logic_reset``, sim
    * - R6, C4
      - MEMS flip efficiency 0.332, 0.344 and 0.320 at tt, ss and ff with 470 nF fitted on CTX;
        0.341-0.346 over the 20 mismatch samples at ss_2v0_0c, order correct in every one.

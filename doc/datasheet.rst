@@ -1,0 +1,441 @@
+.. ============================================================================
+.. datasheet.rst   Hakos one-stage SSHC rectifier datasheet
+.. ============================================================================
+
+==============================================
+Hakos one-stage SSHC piezo rectifier (SKY130)
+==============================================
+
+1. Design
+=========
+
+Hakos rectifies a piezoelectric harvester into a storage rail V_S and, at each zero crossing of
+the piezo current, flips the piezo voltage V_PT = V_P - V_N through one switched capacitor C_T
+(synchronized switch harvesting on capacitor). A gate cross-coupled four-transistor bridge feeds
+V_S through SPASS, an active-diode pass switch. The zero-crossing comparator (ZC) holds SPASS's
+drop at about 80 mV while it conducts and raises COND, and SPASS's turn-off as the current falls
+to zero marks the crossing. The sequencer then closes the flip switches in three non-overlapping
+phases whose order follows the polarity of V_PT:
+
+* phi_p closes S1 (VP to CTA) and S2 (VN to ground),
+* phi_0 closes S3 (VP to VN),
+* phi_n closes S4 (VP to ground) and S5 (VN to CTA).
+
+With V_PT > 0 the order is phi_p, phi_0, phi_n, and the reverse with V_PT < 0. C_T's low plate is
+ground. S1, S5 and the range switch SR are NMOS devices whose gates are bootstrapped on CTA, so
+their on-resistance is nearly flat over the source voltage. The lossless flip efficiency
+(|V_PT| just after a flip over |V_PT| just before it) settles at C_T / (C_P + 2 C_T), which is 1/3
+in the MEMS range and 100/201 = 0.4975 in the bulk range.
+
+The IP is built from the blocks in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Content
+   * - ``sshc_bridge``
+     - gate cross-coupled bridge, g5v0d10v5 devices, wells at VR
+   * - ``sshc_pass``
+     - SPASS (PMOS, n-well on max(VR, V_S)) and the deep-n-well cold-start device DCS
+   * - ``sshc_bias``
+     - beta-multiplier nA reference with a zero-current start-up
+   * - ``sshc_zc``, ``sshc_pol``
+     - ZC amplifier with COND; V_PT polarity comparator POL
+   * - ``sshc_vddlok``, ``sshc_rtimer``
+     - VDDL-good detector; restart timer that wakes one flip when no COND rise comes
+   * - ``sshc_lsup``, ``sshc_lsdn``
+     - level shifters between VDDL and V_S
+   * - ``sshc_core``
+     - drawn switch core: up-shifters, drivers, boosted drivers, S1-S5, SR, 100 pF MIM bank
+   * - ``sshc_seq``
+     - SystemVerilog sequencer on VDDL, sky130_fd_sc_hd cells, gated clock
+
+2. Pins
+=======
+
+The pins are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Domain
+     - Function
+   * - VP, VN
+     - 0 to V_S
+     - piezo terminals
+   * - VS
+     - 2.0 to 3.6 V
+     - storage rail (C_S off chip), supply of the bias, comparators, shifters and drivers
+   * - GND
+     - 0 V
+     - ground and substrate
+   * - VDDL
+     - 1.8 V
+     - logic rail; 0 V during cold start
+   * - CLK
+     - VDDL
+     - 2 MHz clock; it must run while EN = 1, because a stopped clock would hold a phase on
+   * - EN
+     - VDDL
+     - 1 enables flipping; 0 holds the sequencer in reset
+   * - RANGE
+     - VDDL
+     - 0 selects MEMS (internal C_T, one-clock phases), 1 bulk (C_T on CTX, 16-clock phases)
+   * - CTX
+     - 0 to V_S
+     - C_T pad: 470 nF to ground in the bulk range
+
+3. Modes
+========
+
+In the MEMS range (RANGE = 0) the piezo is 100 pF and the 100 pF bank on CTA is C_T. SR stays open,
+so a board that carries the bulk capacitor on CTX still flips 100 pF. In the bulk range (RANGE = 1)
+the piezo is 4.7 nF, and SR joins the external 470 nF to CTA from one clock before the first phase
+to the end of the last gap. With EN = 0 the sequencer is held in reset and the IP is an active
+full-bridge rectifier: the bridge and SPASS charge V_S with no flips. Reset is asserted by EN = 0 or
+by VDDL below its good level, and it forces every switch open at once.
+
+The sequence timing is given in the following table, in periods of the 2 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Step
+     - MEMS
+     - Bulk
+     - Note
+   * - start synchroniser after each wake
+     - 2
+     - 2
+     - asynchronous wake
+   * - blanking after a COND rise
+     - 16
+     - 32
+     - restarted by every rise
+   * - SR ahead of the first phase
+     - open
+     - 1
+     -
+   * - each phase
+     - 1
+     - 16
+     -
+   * - gap after each phase
+     - 1
+     - 1
+     -
+
+A flip is armed only if COND is still high at the end of blanking, so a dip of COND at the onset of
+conduction is ignored. The armed COND fall raises FLIP at once, which holds SPASS off and masks COND
+through the flip. Note that the arming decision uses COND as sampled two clocks earlier, so a dip
+that starts in the last two clocks of blanking still arms, and the flip then waits for the next
+COND fall. If no COND rise comes for about two vibration
+periods with EN = 1, the restart timer wakes one flip. This matters when V_S is at or above the
+piezo's open-circuit amplitude (2.99 V), where a missed crossing would otherwise stop flipping.
+
+4. Operating range
+==================
+
+The conditions of use are given in the following table. The three corners of the results are
+tt_3v0_27c (tt, V_S 3.0 V, VDDL 1.8 V, 27 C), ss_2v0_0c (ss, 2.0 V, 1.6 V, 0 C, resistors and
+capacitors high) and ff_3v6_70c (ff, 3.6 V, 1.95 V, 70 C, resistors and capacitors low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - V_S
+     - 2.0 V
+     - 3.0 V
+     - 3.6 V
+   * - VDDL
+     - 1.6 V
+     - 1.8 V
+     - 1.95 V
+   * - temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - CLK frequency
+     -
+     - 2 MHz
+     -
+   * - MEMS piezo: C_P, I_P at 10 kHz
+     -
+     - 100 pF, 18.8 uA
+     -
+   * - bulk piezo: C_P, I_P at 200 Hz
+     -
+     - 4.7 nF, 17.7 uA
+     -
+
+5. Results
+==========
+
+Every figure below names the run that made it and what it was simulated on. "Extracted" means the
+whole circuit with the drawn switch core from its extracted layout (capacitance only) and the
+other blocks as schematics. "Model" is the real-number model of section 6 with parameters from
+block simulations at the same corner. "CI" is the sign-off run of a clean clone of commit db26a20
+(49.6 min); "sim" is ``signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0`` on commit
+b3c4f6b or later, with the same circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 13 20
+
+   * - Figure
+     - tt_3v0_27c
+     - ss_2v0_0c
+     - ff_3v6_70c
+     - Limit
+     - Run, source
+   * - MEMS flip efficiency after 10 flips
+     - 0.332
+     - 0.344
+     - 0.320
+     - >= 0.28
+     - ``mems_flip``, CI, extracted
+   * - bulk flip efficiency after 300 flips
+     - 0.496
+     - 0.496
+     - 0.496
+     - >= 0.42 (stretch 0.45)
+     - ``model``, sim, model
+   * - MEMS flip efficiency, model
+     - 0.342
+     - 0.359
+     - 0.327
+     -
+     - ``model``, sim, model
+   * - model against transistors, MEMS
+     - 0.0094
+     -
+     -
+     - <= 0.02
+     - ``model_agree``, sim, model and extracted
+   * - bulk flips 1 and 2 from near steady state
+     - 0.491, 0.489
+     - 0.488, 0.484
+     - 0.493, 0.491
+     -
+     - ``bulk_flip``, CI, extracted
+   * - least gap between phases at the switch gates
+     - 483.0 ns
+     - 468.3 ns
+     - 485.8 ns
+     - >= 5 ns
+     - ``gap``, CI, extracted
+   * - mismatch, 20 fixed seeds: order, MEMS flip efficiency
+     -
+     - all correct, 0.341-0.346
+     - all correct, 0.318-0.320
+     - correct, >= 0.25
+     - ``mems_flip``, CI, extracted
+   * - quiescent current, V_S and VDDL
+     - 0.407 uA
+     -
+     -
+     - <= 1 uA
+     - ``quiescent``, CI, extracted
+   * - cold start of 10 nF to 2.0 V, sequencer off
+     - 3.34 ms
+     - 3.44 ms
+     - 3.30 ms
+     - <= 6 ms
+     - ``cold_start``, sim, extracted
+   * - bias current, worst of three start-ups
+     - 11.8 nA
+     - 9.1 nA
+     - 15.1 nA
+     -
+     - ``bias_startup``, CI, schematic
+   * - ZC loop phase margin, worst of four loads
+     - 59.6 deg
+     - 66.9 deg
+     - 53.9 deg
+     - >= 45 deg
+     - ``zc_loop``, CI, schematic
+   * - largest gate voltage (MEMS, range change, bulk)
+     - 4.37, 4.57, 4.13 V
+     - 3.26, 3.41, 3.14 V
+     - 4.51, 4.77, 4.13 V
+     - <= 5.5 V
+     - ``mems_flip``, ``range_change``, ``bulk_flip``, CI, extracted
+   * - largest p+/n-well forward bias in cold start
+     - 0.48 V
+     - 0.52 V
+     - 0.38 V
+     - <= 0.4 V (open)
+     - ``cold_start``, sim, extracted
+
+The cold-start figures come from ``signoff sim`` only, because the sign-off refuses a deck that
+never uses the corner's supply, and the bench has no V_S source by design. The p+/n-well forward
+bias is over its limit at tt and ss for about 2 us, as the ZC takes SPASS over and pulls SPASS's
+floating well down through the gate capacitance. Both stand in ``signoff/pending``.
+
+The sequencer's figures are given in the following table. They do not depend on the analog corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 18 12 20
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - detailed-route violations
+     - 0
+     - 0
+     - ``flow``, sim
+   * - worst setup slack, slow (ss, 100 C, 1.60 V), 5 % derate
+     - 397.09 ns
+     - >= 0
+     - ``flow``, sim
+   * - worst hold slack, slow
+     - 0.701 ns
+     - >= 0
+     - ``flow``, sim
+   * - worst setup slack, fast (ff, -40 C, 1.95 V), 5 % derate
+     - 399.07 ns
+     - >= 0
+     - ``flow``, sim
+   * - worst hold slack, fast
+     - 0.215 ns
+     - >= 0
+     - ``flow``, sim
+   * - failed checks of the logic bench around the model
+     - 0
+     - 0
+     - ``logic_bench``, sim
+   * - outputs unknown after reset in Icarus
+     - 0 of 80
+     - 0
+     - ``logic_reset``, sim
+
+6. Real-number model
+====================
+
+The model (``model/sshc_afe_rn.sv``) is one analog loop in SystemVerilog reals that runs beside the
+sequencer's own RTL (``rtl/sshc_seq.sv``) in Icarus. It steps the piezo (I_P, C_P, R_P), the bridge
+and SPASS as a clamp of |V_PT| at V_S + v_on that is released while FLIP is high, the ZC as a
+hysteresis on SPASS's current with a delay on each edge, POL as a comparator with its offset, and
+the switches and capacitors. A closed switch pair shares charge between C_P and C_T exactly for
+each step, with the time constant R C_P C_T / (C_P + C_T), where R is the sum of the pair's
+on-resistances read from tables against the source voltage over 0 to V_S (8 points). In the bulk
+range SR joins the 470 nF behind S1 or S5. The step is 10 ns while any phase, SR or FLIP is high and
+100 ns (MEMS) or 1 us (bulk) otherwise, and it is shortened to land on each COND edge. The record
+that the model writes is measured by the same flip-efficiency measurement as the transistor
+benches (``tools/flipfe.tcl``).
+
+The ``model`` command bench characterises the blocks at the corner it runs at, through the sign-off's
+models and cells: the switches of the extracted core with their own drivers, the node capacitances
+at VP and CTA, and the ZC and POL with the bias, bridge and SPASS. It writes the parameters in its
+run folder and then runs 300 bulk flips and 10 MEMS flips from an empty C_T. The parameters it
+found are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter
+     - tt_3v0_27c
+     - ss_2v0_0c
+     - ff_3v6_70c
+   * - S1 at source 0 V and V_S
+     - 34.7, 48.4 ohm
+     - 42.0, 62.8 ohm
+     - 43.9, 74.1 ohm
+   * - S5 at source 0 V and V_S
+     - 35.8, 50.4 ohm
+     - 41.9, 61.8 ohm
+     - 45.5, 77.9 ohm
+   * - SR at source 0 V and V_S
+     - 23.8, 33.9 ohm
+     - 28.4, 42.9 ohm
+     - 30.4, 53.2 ohm
+   * - S2, S4
+     - 9.0 ohm
+     - 12.9 ohm
+     - 8.8 ohm
+   * - S3 at source 0 V
+     - 75.3 ohm
+     - 107.7 ohm
+     - 73.3 ohm
+   * - C_T at CTA (bank, junctions)
+     - 104.4 pF
+     - 116.5 pF
+     - 92.9 pF
+   * - added capacitance at VP
+     - 1.83 pF
+     - 1.81 pF
+     - 1.83 pF
+   * - clamp above V_S at 18.8 uA (v_on)
+     - 86.8 mV
+     - 106.9 mV
+     - 80.9 mV
+   * - COND rise, fall (SPASS current)
+     - 6.8, 1.21 uA
+     - 6.9, 0.006 uA
+     - 7.3, 1.81 uA
+   * - COND rise, fall delay
+     - 1.16, 0.21 us
+     - 0.97, 0.25 us
+     - 1.13, 0.20 us
+   * - POL offset
+     - 14.3 mV
+     - 7.9 mV
+     - 18.9 mV
+
+At the typical corner the model gives a MEMS flip efficiency of 0.342 against 0.332 from the
+transistors on the same 500 us record, a difference of 0.0094. The model runs the record in 0.3 s,
+against about 6 min for the transistors with the sequencer's RTL in d_cosim. The 300 bulk flips take
+25 to 35 s. The model reads 0.007 to 0.015 higher than the transistors at the three corners. It leaves out
+the terminals' own capacitance to ground, which S3 shares in phi_0 and S2 or S4 then discharge, and
+the charge that the boosted gates draw from CTA. Neither effect was simulated on its own. The bulk figures are far from their limit because the bulk path
+(S1 + SR + S2, 68 to 136 ohm) settles with a time constant of 0.3 to 0.6 us against the 8 us
+phase.
+
+The planted fault ``boost_cap_small`` draws and netlists the boost capacitor of the S1, S5 and SR
+drivers at 5 um on a side instead of 50. The characterisation then finds the boosted switches
+nearly open, and the model's bulk flip efficiency falls to 0.0006 at tt, which the bulk row
+catches.
+
+7. Sequencer verification
+=========================
+
+The logic bench (``tests/rtl/logic_tb.sv``) puts the real-number model in the loop, so that COND and
+POL come from the model, and overrides them from the bench for the special cases. Every flip is
+compared clock by clock with the expected sequence: FLIP at the COND fall, phase order from POL,
+phase widths, one-clock gaps, SR ahead of the first bulk phase and through the last gap, and every
+output low as FLIP falls. The cases are normal flips in both ranges and both polarities, COND dips
+inside and just after blanking, COND chattering while armed, POL and RANGE changing mid-flip, EN and
+VDDL_OK dropping mid-flip, restart wakes from rest and while armed, and a start with every input
+and flop unknown. The clean RTL fails none of its checks. The planted fault
+``blanking_not_restarted`` (a COND rise no longer restarts blanking) fails one.
+
+The reset test (``tests/rtl/reset_tb.sv``) runs eight sequencers in Icarus from unknown inputs and
+flops, reset by EN or by VDDL_OK with the clock running, stopped low, stopped high or unknown, and
+checks each output net after reset and after release. No output is left unknown.
+
+The flow script (``flow/run_flow.tcl``) takes the RTL through the kit's stock OpenROAD flow for
+sky130hd (154 cells) in about 2 minutes. The figure script (``flow/flow_figures.tcl``) times the
+final database again at the slow and fast Liberty corners with the 5 % derate of the SDC. Both
+corners use the flow's one extraction model.
+
+8. Sign-off
+===========
+
+The sign-off command (``signoff``) judges every row of this datasheet against the specification's
+limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While an item stands in
+``signoff/pending`` the verdict is at best SIGNOFF OPEN. The items open at this revision are the
+cold-start row (a tool row, with the figures above from ``signoff sim``), the project's p+/n-well
+forward-bias row and the long restart bench, which runs outside CI.

@@ -24,10 +24,12 @@ The switch core (up-shifters, drivers, boosted drivers, S1-S5, SR and the C_T ba
 or KLayout and matches its schematic in LVS. Every whole-circuit bench simulates its extracted netlist
 (capacitance only); the other blocks are schematics (xschem leaves with junction areas and estimated wire loads,
 hand-written SPICE above them). "CI" is `signoff run` on a clean clone (commit db26a20, 49.6 min on 8 shared
-cores); "sim" is `signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0`.
+cores); "sim" is `signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0` (the model rows on commit
+b3c4f6b). The model rows come from the real-number model with its parameters from block simulations at the
+same corner.
 
-The table below gives each row with a transistor bench, the project's own rows and the figures that serve the
-later model.
+The table below gives each row of the specification, the project's own rows and the figures that the model is
+compared with.
 
 | figure | tt_3v0_27c | ss_2v0_0c | ff_3v6_70c | limit | run |
 |---|---|---|---|---|---|
@@ -46,8 +48,18 @@ later model.
 | largest gate voltage, MEMS, range change, bulk with SR 50 ns late (`gate_max_v`) | 4.37, 4.57, 4.13 V | 3.26, 3.41, 3.14 V | 4.51, 4.77, 4.13 V | <= 5.5 V (own rows) | CI |
 | restart from rest: flips, wake, hang, two phases at once (`restart`) | 3, 250.6 us, 0, 0 | | 2, 167.6 us, 0, 0 | >= 1, -, 0, 0 (own rows) | CI |
 | V_S current after I_P is cut mid-conduction (`restart.iq_cut_ua`) | 0.136 uA | | 0.201 uA | <= 1 uA (own row) | CI |
-| bulk flip efficiency, flip 1 and 2 from near steady state (`bulk_flip`) | 0.491, 0.489 | 0.488, 0.484 | 0.493, 0.491 | model row later | CI |
+| bulk flip efficiency, flip 1 and 2 from near steady state (`bulk_flip`) | 0.491, 0.489 | 0.488, 0.484 | 0.493, 0.491 | model rows below | CI |
 | ideal MEMS and bulk flip efficiency (`ideal_flip`) | 0.333333, 0.497318 | | | 1/3, 100/201 +- 0.005 | CI |
+| bulk flip efficiency after 300 flips, model (`model.bulk_fe`) | 0.496 | 0.496 | 0.496 | >= 0.42 (stretch 0.45) | sim |
+| MEMS flip efficiency after 10 flips, model (`model.mems_fe`) | 0.342 | 0.359 | 0.327 | | sim |
+| model against transistors, MEMS (`model_agree.delta_fe`) | 0.0094 | | | <= 0.02 | sim |
+
+The sequencer's own figures do not depend on the analog corner. The stock OpenROAD flow (sky130hd, 154 cells)
+routes it with no violation, and the worst slacks with a 5 % derate are 397.09 ns setup and 0.701 ns hold at
+the slow Liberty corner and 399.07 ns and 0.215 ns at the fast one (`flow`, sim). The logic bench around the
+model fails none of its checks (`logic_bench`), and the Icarus reset test leaves none of 80 outputs unknown
+(`logic_reset`). The datasheet (`doc/datasheet.rst`) gives the modes, the operating range, the model's
+parameters at each corner and the plots.
 
 The cold-start row is judged by `signoff sim` only, because the sign-off refuses a deck that never uses the
 corner's supply (the bench has no V_S source by design); it stands in `signoff/pending` as a tool row. The
@@ -57,10 +69,10 @@ pulls SPASS's floating well down through the gate capacitance. The regulated dro
 reversal at 10 kHz. The restart timer wakes a flip 186 to 315 us (MEMS) or 10 to 17 ms (bulk) after the last
 COND rise, at the corners and crossings. Each block's shortest bench was also run at five corner crossings
 (`make -j4 crossings`, results in `doc/crossings.rst`); every block worked and every row it serves was met.
-Planted faults: a ZC input wired to V_S (caught by `range_change_flips`), S3 drawn with the 1.8 V generator
-(caught by LVS of the core) and the measurement with before and after swapped (caught by both ideal rows).
-Not yet built: the real-number model, the logic bench and reset test, the OpenROAD flow, the kit-cell sweep
-bench and the planted logic fault.
+Planted faults: a ZC input wired to V_S (caught by `range_change_flips`), the boost capacitor of the S1, S5 and
+SR drivers drawn at a tenth of its side (caught by the model's bulk row through the characterisation), S3 drawn
+with the 1.8 V generator (caught by LVS of the core), blanking not restarted by a COND rise (caught by the logic
+bench) and the measurement with before and after swapped (caught by both ideal rows).
 
 ## 2. Two commands on a fresh machine
 
@@ -70,9 +82,11 @@ make run              # the main job: the whole circuit flipping a MEMS piezo at
 ```
 
 `make run` prints the flip efficiency of each flip and the figures of `mems_flip`. `make test` builds what is
-missing and runs `tclsh tools/test.tcl`, the test command that `.ci/run` calls. It runs the measurement's tcltest
-suite (`tests/flipfe.test`), the sequencer's Icarus check (`make seq-check`) and the ideal bench, and its last line
-gives the passed and failed counts over all three. A test that can't run counts as failed.
+missing and runs `tclsh tools/test.tcl`, the test command that `.ci/run` calls. It runs the tcltest suites of the
+measurement and the model (`tests/*.test`), the sequencer's Icarus check (`make seq-check`) and the ideal bench, and its last line
+gives the passed and failed counts over all four. A test that can't run counts as failed. The model's tests
+(`tests/model.test`) run it on lossless parameter sets with known answers and on missing or garbled parameter
+files.
 
 ## 3. Sign-off
 
@@ -100,9 +114,11 @@ The files are arranged as in the following table.
 | `xschem/` | leaf cells, one block a file; `make netlist` writes them to `build/xschem` |
 | `spice/sshc_core.spice`, `spice/sshc_top.spice` | SPICE above the leaves: switch core, analog front end, top |
 | `rtl/sshc_seq.sv` | the sequencer (synthesisable SystemVerilog); `rtl/sshc_seq_cosim.sv` its d_cosim wrapper |
-| `flow/synth.tcl`, `flow/sshc_seq.sdc`, `flow/sta_hold.tcl` | synthesis to sky130_fd_sc_hd, constraints, timing check |
+| `flow/synth.tcl`, `flow/sshc_seq.sdc`, `flow/sta_hold.tcl` | synthesis to sky130_fd_sc_hd for the benches, constraints, timing check |
+| `flow/config.mk`, `flow/run_flow.tcl`, `flow/flow_figures.tcl` | the stock OpenROAD flow (`make flow`) and its figures at the slow and fast corners |
+| `model/` | the real-number model (`sshc_afe_rn.sv`, `sshc_model.sv`), its characterisation and the `model` and `model_agree` command benches |
 | `benches/` | ngspice benches, their post-processing (`flip_post.tcl`) and the ideal command bench (`ideal_flip.tcl`) |
 | `tools/flipfe.tcl` | the flip-efficiency and gap measurement (product code); `tools/seq2spice.tcl` the kit-cell writer, `tools/test.tcl` the test command |
-| `tests/` | measurement tests (tcltest), ideal netlists (`tests/cases`), the sequencer's Icarus bench, planted faults |
+| `tests/` | measurement and model tests (tcltest), ideal netlists and the logic bench's parameters (`tests/cases`), the sequencer's Icarus benches (`tests/rtl`: check, logic bench, reset test), planted faults |
 | `signoff/` | sign-off configuration, the locked limits copy, the pending list |
-| `doc/` | design review table (`design_review.rst`) and design failure notes (`failures.rst`) |
+| `doc/` | datasheet (`datasheet.rst`), design review table (`design_review.rst`), design failure notes (`failures.rst`), crossings (`crossings.rst`) and the plots |
