@@ -469,3 +469,78 @@ The beta-multiplier reference of 6.6 was brought back with a lower COND threshol
       R1. A well switch that acts below a threshold of |VR - VS| is the remaining way.
 :Run: ``signoff sim`` of ``cold_start`` at tt and ss in scratch trees, and a copy of its deck
       writing VR, VS, VMAX and SPG.
+
+10. Model, logic bench and flow
+===============================
+
+Runs named ``build/model/t`` were hand runs of the compiled model with a hand-written parameter
+set; the others are ``signoff sim`` runs of the committed command benches.
+
+10.1 Model stepped by 1 ps from an unknown reset
+------------------------------------------------
+
+:Symptom: The first MEMS run of the model wrote a 5 GB record in 11 minutes and reached only
+          43.7 us, with V_PT at 3.98 V, above the clamp.
+:Cause: EN was declared with an initial value of 0, which makes no edge, so the sequencer's flops
+        and outputs stayed unknown. An unknown FLIP disabled the clamp, and an unknown phase in the
+        step's condition gave a step of 0, which the loop's lower bound turned into 1 ps.
+:Fix: The model's top drives EN from X to 0 at 1 ns and to 1 at 2 us. The analog loop starts at
+      5 ns and stops with a fatal error on any unknown sequencer output, checked one net at a time,
+      because Icarus reports a concatenation of known nets as unknown.
+:Run: ``vvp -n m.vvp +params=hand.par +range=mems`` in ``build/model/t``.
+
+10.2 Record starting on a crossing at ss
+----------------------------------------
+
+:Symptom: ``model`` at ss_2v0_0c stopped with "a flip at 0.7238 s lies within 20 ns of the start
+          of the record", while tt and ff ran.
+:Cause: The bulk record began 10.5 half periods before the end of the run, which is exactly a
+        zero crossing. At ss COND falls within 0.25 us of the crossing, so the flip started at the
+        first line.
+:Fix: The record begins ten half periods before the end, midway between two crossings.
+:Run: ``signoff sim signoff/sshc.toml model --corner ss_2v0_0c`` in ``build/model``.
+
+10.3 Open switch points failing the characterisation
+----------------------------------------------------
+
+:Symptom: The first ``model`` run at tt stopped with "s3 carries no current at level 5".
+:Cause: S3's gate is driven to V_S without a boost, so S3 opens once its source is within a
+        threshold of V_S. The characterisation took every table point that carried under 0.1 uA as
+        a broken deck.
+:Fix: Every point is kept as measured (floored at 1 pA), so that an open or weak switch reaches
+      the model and shows in its figures. The model reads S3 at its source near ground, as in the
+      circuit. This is also what lets the planted boost-capacitor fault show as a low bulk figure
+      instead of a failed run.
+:Run: ``signoff sim signoff/sshc.toml model --corner tt_3v0_27c`` in ``build/model``.
+
+10.4 Model reading high on MEMS flips
+-------------------------------------
+
+:Symptom: The model's MEMS flip efficiency is 0.342 (tt), 0.359 (ss) and 0.327 (ff), against 0.332,
+          0.344 and 0.320 from the transistors. The typical difference (0.0094) meets the
+          agreement row with half of its margin used.
+:Cause: Not isolated. The model has one node for V_PT and leaves out each terminal's capacitance
+        to ground (about 3 pF with the pads), which S3 shares in phi_0 and S2 or S4 discharge, and
+        the gate charge that the boosted drivers take from CTA.
+:Fix: None yet; the model is within its row at the typical corner, where the row applies.
+:Run: ``model`` and ``model_agree`` by ``signoff sim`` in ``build/model``.
+
+10.5 Flow script able to empty the project
+------------------------------------------
+
+:Symptom: While its guard was tested, the first version of ``flow/run_flow.tcl`` reached
+          ``file delete -force`` on the root folder when it was given ``/`` as its work folder.
+          The system refused the delete and nothing was lost.
+:Cause: The guard compared the work folder with the project's root as strings, not as paths.
+:Fix: The script compares path components and refuses any folder that holds the project.
+:Run: ``tclsh flow/run_flow.tcl /`` in a test of the guard.
+
+10.6 Icarus traps in the logic bench
+------------------------------------
+
+:Symptom: The logic bench did not compile with names ``checker`` and ``until``, and vvp crashed
+          with a segmentation fault on a failing flip.
+:Cause: Both names are SystemVerilog keywords. The crash came from a string function that
+        returned from inside nested loops.
+:Fix: Other names, and the function returns only at its end.
+:Run: ``tclsh tests/rtl/logic_bench.tcl build/logicwork/run``.
