@@ -398,9 +398,10 @@ found are given in the following table.
 At the typical corner the model gives a MEMS flip efficiency of 0.342 against 0.332 from the
 transistors on the same 500 us record, a difference of 0.0094. The model runs the record in 0.3 s,
 against about 6 min for the transistors with the sequencer's RTL in d_cosim. The 300 bulk flips take
-25 to 35 s. The model reads 0.007 to 0.015 higher than the transistors at the three corners. It leaves out
-the terminals' own capacitance to ground, which S3 shares in phi_0 and S2 or S4 then discharge, and
-the charge that the boosted gates draw from CTA. Neither effect was simulated on its own. The bulk figures are far from their limit because the bulk path
+25 to 35 s. The model reads 0.007 to 0.015 higher than the transistors at the three corners. It adds the
+terminal's capacitance to ground to C_P but leaves out the charge that S3 shares with it in phi_0
+and that S2 or S4 then discharges, and the charge that the boosted gates draw from CTA. Neither
+effect was simulated on its own. The bulk figures are far from their limit because the bulk path
 (S1 + SR + S2, 68 to 136 ohm) settles with a time constant of 0.3 to 0.6 us against the 8 us
 phase.
 

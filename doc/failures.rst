@@ -519,9 +519,10 @@ set; the others are ``signoff sim`` runs of the committed command benches.
 :Symptom: The model's MEMS flip efficiency is 0.342 (tt), 0.359 (ss) and 0.327 (ff), against 0.332,
           0.344 and 0.320 from the transistors. The typical difference (0.0094) meets the
           agreement row with half of its margin used.
-:Cause: Not isolated. The model has one node for V_PT and leaves out each terminal's capacitance
-        to ground (about 3 pF with the pads), which S3 shares in phi_0 and S2 or S4 discharge, and
-        the gate charge that the boosted drivers take from CTA.
+:Cause: Not isolated. The model has one node for V_PT and adds the terminal's capacitance to
+        ground (1.8 pF at VP) to C_P. The charge that S3 shares with that capacitance in phi_0 and
+        that S2 or S4 then discharges is not modelled, nor is the gate charge that the boosted
+        drivers take from CTA.
 :Fix: None yet; the model is within its row at the typical corner, where the row applies.
 :Run: ``model`` and ``model_agree`` by ``signoff sim`` in ``build/model``.
 
