@@ -110,6 +110,14 @@ restart-long: all
 	  signoff sim signoff/sshc.toml $$bench --corner $$corner --samples 0 --out build/restart_long/$$bench-$$corner \
 	  || exit 1; done; done
 
+# The start synchroniser sweep with ten 10 ps steps either side of each boundary, at every
+# corner. CI runs one step either side (seq_sweep's half = 1).
+.PHONY: seq-sweep
+seq-sweep: netlist seq
+	for corner in tt_3v0_27c ss_2v0_0c ff_3v6_70c; do \
+	  signoff sim signoff/sshc.toml seq_sweep --corner $$corner --samples 0 --at half=10 \
+	  --out build/sweep/wide/$$corner || exit 1; done
+
 # ---- corner crossings, once outside CI -------------------------------------------------------
 # Each block's shortest bench at the crossings of signoff/crossings/sshc_crossings.toml;
 # `make -j4 crossings` runs four at a time. A run that fails leaves its log and the word FAILED.
