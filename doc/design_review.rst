@@ -108,9 +108,9 @@ drawn core and in the corner runs, are kept in the design failure notes.
      - Two-flop start synchroniser; state, POL and RANGE hold until it is set; the gate stays
        open until the synchroniser is flushed, so a COND pulse shorter than two clocks leaves
        nothing half set.
-     - ``make seq-check`` (a 1.2 us COND pulse, then a flip); the 10 ps sweep bench of the kit
-       cells is open
-     - RTL built and checked in Icarus; sweep open
+     - ``make seq-check`` (a 1.2 us COND pulse, then a flip); ``seq_sweep``, the kit-cell sweep
+       of COND's edges in 10 ps steps (project row ``seq_sweep_misflips``)
+     - built; see section 2
    * - C3
      - Boosting by V_S on CTA puts the gate at 6.0 V at V_S = 3.6 V.
      - serious
@@ -151,8 +151,8 @@ drawn core and in the corner runs, are kept in the design failure notes.
      - COND's rise also opens the gate asynchronously from IDLE.
      - serious
      - Both edges pass the start synchroniser.
-     - sweep bench of both edges
-     - RTL built; sweep open
+     - ``seq_sweep``, both edges
+     - built; see section 2
    * - D5
      - After bulk flips the first MEMS phase takes CTA to 2.8 V; a 2.9 V boost gives 5.7 V.
      - minor
@@ -232,6 +232,11 @@ b3c4f6b).
        at the ss, 3.6 V, 0 C crossing.
      - ``mems_flip``, ``range_change``, CI; ``sw_flip`` at the crossings
    * - C2, D4
-     - The synchroniser passes the Icarus check; the kit-cell sweep of COND's edges across CLK is
-       open.
-     - ``make seq-check``
+     - The synchroniser passes the Icarus check. On the kit cells, COND's rise and its armed fall
+       were each stepped in 10 ps across the point where the clock gate's GATE meets CLK's rise,
+       found by bisection at each corner (the rise 243 to 282 ps and the fall 476 to 685 ps ahead
+       of CLK's edge at the pins, because of the delay to GATE). Every step gave one flip in POL's
+       order with one-clock phases and gaps and 28 gated clocks, at all three corners (one step
+       either side of each point). The run with ten steps either side is outside CI
+       (``make seq-sweep``).
+     - ``make seq-check``; ``seq_sweep``, sim
