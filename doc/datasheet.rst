@@ -320,6 +320,10 @@ The sequencer's figures are given in the following table. They do not depend on 
      - 0 of 80
      - 0
      - ``logic_reset``, sim
+   * - mis-sequenced flips, kit-cell sweep (each corner)
+     - 0 of 6
+     - 0
+     - ``seq_sweep``, sim
 
 6. Real-number model
 ====================
@@ -426,6 +430,14 @@ and flop unknown. The clean RTL fails none of its checks. The planted fault
 The reset test (``tests/rtl/reset_tb.sv``) runs eight sequencers in Icarus from unknown inputs and
 flops, reset by EN or by VDDL_OK with the clock running, stopped low, stopped high or unknown, and
 checks each output net after reset and after release. No output is left unknown.
+
+The start synchroniser is also checked on the kit cells (``benches/seq_sweep.sp``, the synthesised
+netlist in ngspice). The first gated clock can only be clipped where GATE of the clock gate meets
+CLK's rise, so the bench finds that point by bisection at each corner and steps COND's rise and its
+armed fall across it in 10 ps steps. The point lies 243 to 282 ps (rise) and 476 to 685 ps (fall)
+ahead of CLK's edge at the pins, because of the delay from COND to GATE. Each step must give exactly
+one flip in POL's order, one-clock phases and gaps, and no output moving outside the flip. No step
+of the three at each edge and corner failed (``seq_sweep``, sim).
 
 The flow script (``flow/run_flow.tcl``) takes the RTL through the kit's stock OpenROAD flow for
 sky130hd (154 cells) in about 2 minutes. The figure script (``flow/flow_figures.tcl``) times the
