@@ -129,9 +129,21 @@ module sshc_afe_rn (
     return on_p ? 0.0 : (on_n ? -v_pt : (v_pt < 0.0 ? -v_pt : 0.0));
   endfunction
 
+  // Transfer phase: phi_p joins VP to CTA (sign 1), phi_n joins VN (sign -1), the other
+  // terminal grounded. With SR closed, CTA and CTX have been lumped into one node.
+  task automatic transfer(input real sign, input int switch_index, input real r_ground,
+                          input bit lumped, input real c_pe, input real step);
+    real v_high, r_path;
+    v_high = sign * v_pt;
+    r_path = ron(switch_index, min2(v_high, v_ct)) + r_ground + (lumped ? ron(SR, v_ct) : 0.0);
+    share(v_high, c_pe, v_ct, lumped ? c_t + C_X : c_t, r_path, step);
+    if (lumped) v_cx = v_ct;
+    v_pt = sign * v_high;
+  endtask
+
   // ---- one step ---------------------------------------------------------------------
   task automatic advance(input real step);
-    real c_pe, i_mid, d, v_lim, v_new, v_t, i_old, r_path, v_low;
+    real c_pe, i_mid, d, v_lim, v_new, v_t, i_old;
     bit  lumped;
     c_pe  = c_p + c_vp;
     i_mid = i_amp * $cos(2.0 * PI * freq * (t + 0.5 * step));
@@ -161,28 +173,8 @@ module sshc_afe_rn (
       v_cx = v_t;
     end
 
-    if (on_p) begin
-      v_low  = min2(v_pt, v_ct);
-      r_path = ron(S1, v_low) + r_s2 + (lumped ? ron(SR, v_ct) : 0.0);
-      if (lumped) begin
-        share(v_pt, c_pe, v_t, c_t + C_X, r_path, step);
-        v_ct = v_t;
-        v_cx = v_t;
-      end else
-        share(v_pt, c_pe, v_ct, c_t, r_path, step);
-    end
-    if (on_n) begin
-      v_new  = -v_pt;
-      v_low  = min2(v_new, v_ct);
-      r_path = ron(S5, v_low) + r_s4 + (lumped ? ron(SR, v_ct) : 0.0);
-      if (lumped) begin
-        share(v_new, c_pe, v_t, c_t + C_X, r_path, step);
-        v_ct = v_t;
-        v_cx = v_t;
-      end else
-        share(v_new, c_pe, v_ct, c_t, r_path, step);
-      v_pt = -v_new;
-    end
+    if (on_p) transfer(1.0, S1, r_s2, lumped, c_pe, step);
+    if (on_n) transfer(-1.0, S5, r_s4, lumped, c_pe, step);
     if (on_0)
       v_pt = v_pt * $exp(-step / (ron(S3, 0.0) * c_pe));
     if (on_sr && !lumped)
