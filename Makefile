@@ -96,6 +96,47 @@ png: doc/sshc_core_layout.png
 doc/sshc_core_layout.png: build/layout/sshc_core.mag tools/layout_png.py
 	klayout -zz -rd gds=build/layout/sshc_core.gds -rd png=$@ -r tools/layout_png.py
 
+# ---- datasheet plots ------------------------------------------------------------------------
+# `make plots` reruns every bench below from nothing, two at a time, and draws the PNGs of
+# doc/ with gnuplot, which is installed from Debian when missing.
+PLOT_CORNERS := tt_3v0_27c ss_2v0_0c ff_3v6_70c
+PLOT_RUNS    := $(addprefix model_,$(PLOT_CORNERS)) $(foreach c,$(PLOT_CORNERS),mems_$(c) cold_$(c))
+PLOT_LOGS    := $(addprefix build/plots/,$(addsuffix .log,$(PLOT_RUNS)))
+PLOT_PNGS    := doc/fe_flips.png doc/fe_vs.png doc/cold_start.png
+
+.PHONY: plots plot-runs gnuplot
+plots: netlist seq rtl png gnuplot
+	rm -rf build/plots $(PLOT_PNGS)
+	$(MAKE) --no-print-directory -j2 plot-runs
+	tclsh tools/plots.tcl build/plots doc
+
+gnuplot:
+	@command -v gnuplot >/dev/null || { \
+	  sudo=$$( [ $$(id -u) -eq 0 ] || echo sudo ); \
+	  $$sudo apt-get install -y gnuplot-nox || { $$sudo apt-get update && $$sudo apt-get install -y gnuplot-nox; }; }
+	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is missing and could not be installed"; exit 1; }
+
+plot-runs: $(PLOT_LOGS)
+
+# The log is kept beside the run folder, because signoff empties the folder first. It only
+# takes its final name once the run has passed, so a failed run is never plotted.
+define plot_run
+	@mkdir -p $(@D)
+	@echo "signoff sim $(1) --corner $(2)"
+	@start=$$(date +%s); \
+	signoff sim signoff/sshc.toml $(1) --corner $(2) --samples 0 --out $(basename $@) >$@.part 2>&1; \
+	status=$$?; echo "elapsed_s = $$(( $$(date +%s) - start ))" >>$@.part; \
+	if [ $$status -ne 0 ]; then tail -20 $@.part; echo "plots: $(1) at $(2) failed, see $@.part"; exit 1; fi; \
+	mv $@.part $@
+endef
+
+build/plots/mems_%.log:
+	$(call plot_run,mems_flip,$*)
+build/plots/cold_%.log:
+	$(call plot_run,cold_start,$*)
+build/plots/model_%.log:
+	$(call plot_run,model,$*)
+
 # ---- main job and tests -------------------------------------------------------------------
 # The main job: the whole circuit flipping a MEMS piezo at the typical corner.
 run: all

@@ -28,6 +28,9 @@ save v(vs) v(vp) v(vn) v(xtop.xafe.vr) v(xtop.xafe.vmax) v(xtop.xafe.condh) v(xt
 * The run stops once V_S passes 2.0 V; a run that never gets there goes on to 8 ms.
 stop when v(vs) gt 2.02
 tran 100n 8m 0 1u
+set wr_singlescale
+set wr_vecnames
+wrdata cold_start.txt v(vs)
 
 * time to 2.0 V; a run that never gets there prints a time past the record
 let vs_end = vecmax(v(vs))

@@ -444,7 +444,35 @@ sky130hd (154 cells) in about 2 minutes. The figure script (``flow/flow_figures.
 final database again at the slow and fast Liberty corners with the 5 % derate of the SDC. Both
 corners use the flow's one extraction model.
 
-8. Sign-off
+8. Plots
+========
+
+The plots below are made by ``make plots``, which reruns every bench that they take from, two at a
+time, and draws them with gnuplot. The flip efficiency against the flip number comes from the
+model at tt_3v0_27c, with the bulk range's whole record of 300 flips. From an empty C_T the bulk
+figure reaches 0.43 after 100 flips and 0.496 after 300.
+
+.. image:: fe_flips.png
+   :width: 640
+
+The flip efficiency against V_S is taken at the three corners (V_S of 2.0, 3.0 and 3.6 V), from the
+model in both ranges and from the transistors (``mems_flip``, extracted core) in the MEMS range.
+
+.. image:: fe_vs.png
+   :width: 640
+
+The cold-start curve is V_S of an empty 10 nF C_S charged by the bridge alone with the sequencer
+unpowered, from ``cold_start`` on the extracted core.
+
+.. image:: cold_start.png
+   :width: 640
+
+The drawn switch core (331.6 x 589.9 um) is shown in the kit's layer colours.
+
+.. image:: sshc_core_layout.png
+   :width: 320
+
+9. Sign-off
 ===========
 
 The sign-off command (``signoff``) judges every row of this datasheet against the specification's
