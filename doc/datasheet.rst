@@ -342,7 +342,9 @@ benches (``tools/flipfe.tcl``).
 
 The ``model`` command bench characterises the blocks at the corner it runs at, through the sign-off's
 models and cells: the switches of the extracted core with their own drivers, the node capacitances
-at VP and CTA, and the ZC and POL with the bias, bridge and SPASS. It writes the parameters in its
+at VP and CTA, and the ZC and POL with the bias, bridge and SPASS. The COND thresholds are fitted
+from a half MEMS cycle that starts 30 mV short of conduction, as the piezo current one step-response
+delay before each COND edge, so they differ from the currents at the edges themselves. It writes the parameters in its
 run folder and then runs 300 bulk flips and 10 MEMS flips from an empty C_T. The parameters it
 found are given in the following table.
 
@@ -386,7 +388,7 @@ found are given in the following table.
      - 86.8 mV
      - 106.9 mV
      - 80.9 mV
-   * - COND rise, fall (SPASS current)
+   * - COND rise, fall threshold (piezo current one delay before the edge)
      - 6.8, 1.21 uA
      - 6.9, 0.006 uA
      - 7.3, 1.81 uA
