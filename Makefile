@@ -152,12 +152,17 @@ restart-long: all
 	  || exit 1; done; done
 
 # The start synchroniser sweep with ten 10 ps steps either side of each boundary, at every
-# corner. CI runs one step either side (seq_sweep's half = 1).
+# corner (CI runs one step either side); `make -j3 seq-sweep` runs the corners together.
+SWEEP_CONFIG := signoff/sweep/sshc_sweep.toml
+SWEEP_LOGS   := $(foreach c,tt_3v0_27c ss_2v0_0c ff_3v6_70c,build/sweep/wide/$(c).log)
+
 .PHONY: seq-sweep
-seq-sweep: netlist seq
-	for corner in tt_3v0_27c ss_2v0_0c ff_3v6_70c; do \
-	  signoff sim signoff/sshc.toml seq_sweep --corner $$corner --samples 0 --at half=10 \
-	  --out build/sweep/wide/$$corner || exit 1; done
+seq-sweep: $(SWEEP_LOGS)
+	@grep -H "^seq_sweep\|^row\|FAILED" $(SWEEP_LOGS)
+$(SWEEP_LOGS): | $(NETLISTS) build/seq/sshc_seq.spice
+	@mkdir -p $(@D)
+	signoff sim $(SWEEP_CONFIG) seq_sweep --corner $(basename $(notdir $@)) --samples 0 --at half=10 \
+	  --out $(basename $@) >$@ 2>&1 || echo FAILED >>$@
 
 # ---- corner crossings, once outside CI -------------------------------------------------------
 # Each block's shortest bench at the crossings of signoff/crossings/sshc_crossings.toml;
