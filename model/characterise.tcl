@@ -41,7 +41,8 @@ proc characterise::simulate {dir name title body} {
         fail "$name: $line (see $log)"
     }
     set figures [dict create]
-    foreach {- key value} [regexp -all -line -inline {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $text] {
+    # An integral's line goes on with its window (from= ... to= ...).
+    foreach {- key value} [regexp -all -line -inline {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)(?:\s+from=.*)?\s*$} $text] {
         if {![string is double -strict $value]} { fail "$name: $key = $value is not a number" }
         dict set figures $key $value
     }
@@ -173,6 +174,68 @@ tran 2n 15.5u 0 20n
     }
     dict set params s2.ron [dict get $table s2.ron.0]
     dict set params s4.ron [dict get $table s4.ron.0]
+    return $params
+}
+
+# ---- boosted drivers' charge -------------------------------------------------------
+# Each boosted driver takes charge from CTA as it turns its switch on (its boost capacitor's
+# lower plate and the gate are lifted from ground to CTA) and again as it turns it off. With
+# every terminal at the same level, so that no switch carries current, each driver is pulsed in
+# turn at each CTA level and the charge from the CTA source is integrated over each edge.
+proc characterise::boost {dir vdd vddl} {
+    variable levels
+    set step [expr {$vdd / ($levels - 1)}]
+    set period 6.0
+    set level {0 0}
+    set gate [dict create php {0 0} phn {0 0} psr {0 0}]
+    set measures {}
+    for {set k 0} {$k < $levels} {incr k} {
+        set start [expr {1.0 + $k * $period}]
+        lappend level [expr {$start - 0.5}] [expr {$k * $step}]
+        foreach {name offset} {php 0.0 phn 2.0 psr 4.0} {
+            set on [expr {$start + $offset}]
+            set off [expr {$on + 1.0}]
+            dict lappend gate $name $on $vddl $off 0
+            foreach {edge at} [list on $on off $off] {
+                append measures [format "meas tran q_%s_%s_%d integ i(vtcta) from=%.4fu to=%.4fu\n" \
+                                     $name $edge $k [expr {$at - 0.01}] [expr {$at + 0.4}]]
+            }
+        }
+    }
+
+    set body "
+vsup  vs   0 \{vdd\}
+vlog  vddl 0 \{vddl\}
+vokh  okh  0 \{vdd\}
+ibias vs ibvb 10n
+xcore vp vn cta ctx vs 0 vddl okh ibvb php 0 phn psr 0 flh sshc_core
+cflh  flh 0 5f
+vtcta cta 0 [pwl $level]
+vtvp  vp  0 [pwl $level]
+vtvn  vn  0 [pwl $level]
+vtctx ctx 0 [pwl $level]
+"
+    dict for {name holds} $gate {
+        append body "v$name ${name}_s 0 [pwl $holds]\nr$name ${name}_s $name 50\n"
+    }
+    append body "
+.option reltol=1e-4
+.control
+set num_threads=1
+tran 1n [expr {1.0 + $levels * $period}]u 0 5n
+$measures.endc
+"
+    set figures [simulate $dir char_boost "Characterisation: charge of the boosted drivers from CTA" $body]
+    set params [dict create]
+    foreach {name switch} {php s1 phn s5 psr sr} {
+        for {set k 0} {$k < $levels} {incr k} {
+            foreach edge {on off} {
+                need $figures [list q_${name}_${edge}_$k] char_boost
+                # The source delivers the charge, so its current into the circuit is negative.
+                dict set params $switch.q_$edge.$k [expr {-[dict get $figures q_${name}_${edge}_$k]}]
+            }
+        }
+    }
     return $params
 }
 
@@ -330,7 +393,8 @@ meas tran v_pol find pdiff at=tp
 # Plain numbers, one 'name value' line each, as the model reads them.
 proc characterise::all {dir vdd vddl} {
     set params [dict create v_s $vdd]
-    set params [dict merge $params [switches $dir $vdd $vddl] [capacitances $dir] [comparators $dir]]
+    set params [dict merge $params [switches $dir $vdd $vddl] [boost $dir $vdd $vddl] \
+                    [capacitances $dir] [comparators $dir]]
     set path [file join $dir sshc.par]
     set channel [open $path w]
     dict for {key value} $params {

@@ -31,7 +31,13 @@ module sshc_afe_rn (
   real i_rise, i_fall, t_rise, t_fall;
   real r_s2, r_s4, ron_vstep;
   localparam int S1 = 0, S3 = 1, S5 = 2, SR = 3;
-  real ron_table [4][NRON];
+  // Rows 0-3: on-resistance of S1, S3, S5, SR. Rows 4-9: charge that the boosted drivers of
+  // S1, S5 and SR take from CTA, on and off edge in turn.
+  real points [10][NRON];
+
+  function automatic int boosted(input int driver);
+    return driver == 0 ? S1 : (driver == 1 ? S5 : SR);
+  endfunction
 
   function automatic string switch_name(input int switch_index);
     case (switch_index)
@@ -76,22 +82,32 @@ module sshc_afe_rn (
     r_s2      = param("s2.ron");
     r_s4      = param("s4.ron");
     ron_vstep = param("ron_vstep");
-    for (int s = 0; s < 4; s++)
-      for (int k = 0; k < NRON; k++)
-        ron_table[s][k] = param($sformatf("%s.ron.%0d", switch_name(s), k));
+    for (int k = 0; k < NRON; k++) begin
+      for (int s = 0; s < 4; s++)
+        points[s][k] = param($sformatf("%s.ron.%0d", switch_name(s), k));
+      for (int d = 0; d < 3; d++) begin
+        points[4 + 2*d][k] = param($sformatf("%s.q_on.%0d", switch_name(boosted(d)), k));
+        points[5 + 2*d][k] = param($sformatf("%s.q_off.%0d", switch_name(boosted(d)), k));
+      end
+    end
   endtask
 
-  // On-resistance at source voltage v, linear in the table and held at its ends.
-  function automatic real ron(input int switch_index, input real v);
+  // Table row at voltage v, linear between points and held at the ends.
+  function automatic real lookup(input int row, input real v);
     real x;
     int  k;
     x = v / ron_vstep;
-    if (x <= 0.0) return ron_table[switch_index][0];
-    if (x >= NRON - 1) return ron_table[switch_index][NRON-1];
+    if (x <= 0.0) return points[row][0];
+    if (x >= NRON - 1) return points[row][NRON-1];
     k = $rtoi(x);
-    return ron_table[switch_index][k]
-         + (ron_table[switch_index][k+1] - ron_table[switch_index][k]) * (x - k);
+    return points[row][k] + (points[row][k+1] - points[row][k]) * (x - k);
   endfunction
+
+  // On-resistance at source voltage v.
+  function automatic real ron(input int switch_index, input real v);
+    return lookup(switch_index, v);
+  endfunction
+
 
   function automatic real min2(input real a, input real b);
     return a < b ? a : b;
@@ -109,6 +125,18 @@ module sshc_afe_rn (
   bit  zc_on;         // comparator state before its delay
   real cond_due;      // time of the pending COND edge, or -1
   bit  cond_next;
+
+  // Charge that a boosted driver takes from CTA at one edge of its switch. With SR closed
+  // it comes from CTA and CTX together.
+  task automatic boost_edge(input int driver, input bit turn_on);
+    real q;
+    q = lookup(4 + 2*driver + (turn_on ? 0 : 1), v_ct);
+    if (on_sr && driver != 2) begin
+      v_ct = v_ct - q / (c_t + C_X);
+      v_cx = v_cx - q / (c_t + C_X);
+    end else
+      v_ct = v_ct - q / c_t;
+  endtask
 
   // Charge sharing through r for a step h: the charge-weighted mean holds and the
   // difference decays with tau = r c1 c2 / (c1 + c2), exact for any step.
@@ -212,6 +240,7 @@ module sshc_afe_rn (
   real t_stop;
   bit  running = 1'b0;
   bit  busy, was_busy = 1'b0, first_line = 1'b1;
+  bit  was_p = 1'b0, was_n = 1'b0, was_sr = 1'b0;
 
   initial begin
     string record_path;
@@ -261,6 +290,13 @@ module sshc_afe_rn (
       if ($isunknown(phi_p) || $isunknown(phi_0) || $isunknown(phi_n) || $isunknown(sr)
           || $isunknown(flip))
         $fatal(1, "sequencer output unknown at %.3e s", t);
+
+      if (on_p != was_p)   boost_edge(0, on_p);
+      if (on_n != was_n)   boost_edge(1, on_n);
+      if (on_sr != was_sr) boost_edge(2, on_sr);
+      was_p  = on_p;
+      was_n  = on_n;
+      was_sr = on_sr;
 
       h = (on_p | on_0 | on_n | on_sr | on_flip) ? DT_FINE : dt_coarse;
       if (cond_due >= 0.0 && t + h > cond_due) h = cond_due - t;

@@ -13,13 +13,20 @@ file mkdir $scratch
 set binary [model::compile $root $scratch]
 
 # ---- parameter sets ---------------------------------------------------------
-# Lossless but for 1 ohm switches, no parasitics, C_T = C_P in the MEMS range.
+# Lossless but for 1 ohm switches, no parasitics and no drivers' charge, C_T = C_P in the MEMS
+# range.
 proc ideal {{changes {}}} {
     set params [dict create v_s 3.0 v_on 0.05 c_t 100e-12 c_vp 0 v_pol 0 \
                     i_cond_rise 3e-6 i_cond_fall 1e-6 t_cond_rise 1e-6 t_cond_fall 0.2e-6 \
                     s2.ron 1 s4.ron 1 ron_vstep [expr {3.0 / 7}]]
     foreach switch {s1 s3 s5 sr} {
         for {set k 0} {$k < 8} {incr k} { dict set params $switch.ron.$k 1 }
+    }
+    foreach switch {s1 s5 sr} {
+        for {set k 0} {$k < 8} {incr k} {
+            dict set params $switch.q_on.$k 0
+            dict set params $switch.q_off.$k 0
+        }
     }
     return [dict merge $params $changes]
 }
@@ -66,6 +73,16 @@ test model-mems-slow-switch {S1 at 10 kohm leaves the first phase short} -body {
     set slow [ideal]
     for {set k 0} {$k < 8} {incr k} { dict set slow s1.ron.$k 10e3 }
     expr {[mems_fe [write_params slow $slow]] < 0.30}
+} -result 1
+
+test model-boost-charge {2 pC from CTA at each boosted edge lowers the MEMS figure} -body {
+    set loaded [ideal]
+    for {set k 0} {$k < 8} {incr k} {
+        dict set loaded s1.q_on.$k 2e-12
+        dict set loaded s5.q_on.$k 2e-12
+    }
+    set drop [expr {[mems_fe [write_params ideal [ideal]]] - [mems_fe [write_params loaded $loaded]]}]
+    expr {$drop > 0.005 && $drop < 0.05}
 } -result 1
 
 test model-bulk-ideal {lossless bulk flips reach 0.4962 after 300} -body {
