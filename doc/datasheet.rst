@@ -186,7 +186,7 @@ whole circuit with the drawn switch core from its extracted layout (capacitance 
 other blocks as schematics. "Model" is the real-number model of section 6 with parameters from
 block simulations at the same corner. "CI" is the sign-off run of a clean clone of commit db26a20
 (49.6 min); "sim" is ``signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0`` on commit
-b3c4f6b or later, with the same circuits.
+b3c4f6b (sequencer) or 60c4654 (model), with the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -211,13 +211,13 @@ b3c4f6b or later, with the same circuits.
      - >= 0.42 (stretch 0.45)
      - ``model``, sim, model
    * - MEMS flip efficiency, model
-     - 0.342
-     - 0.359
-     - 0.327
+     - 0.331
+     - 0.341
+     - 0.320
      -
      - ``model``, sim, model
    * - model against transistors, MEMS
-     - 0.0094
+     - 0.0014
      -
      -
      - <= 0.02
@@ -335,14 +335,16 @@ hysteresis on SPASS's current with a delay on each edge, POL as a comparator wit
 the switches and capacitors. A closed switch pair shares charge between C_P and C_T exactly for
 each step, with the time constant R C_P C_T / (C_P + C_T), where R is the sum of the pair's
 on-resistances read from tables against the source voltage over 0 to V_S (8 points). In the bulk
-range SR joins the 470 nF behind S1 or S5. The step is 10 ns while any phase, SR or FLIP is high and
+range SR joins the 470 nF behind S1 or S5. At each edge of S1, S5 and SR the model takes from CTA
+the charge that the switch's boosted driver draws (its boost capacitor's lower plate and the gate
+are lifted from ground to CTA), from a table against the CTA voltage. The step is 10 ns while any phase, SR or FLIP is high and
 100 ns (MEMS) or 1 us (bulk) otherwise, and it is shortened to land on each COND edge. The record
 that the model writes is measured by the same flip-efficiency measurement as the transistor
 benches (``tools/flipfe.tcl``).
 
 The ``model`` command bench characterises the blocks at the corner it runs at, through the sign-off's
-models and cells: the switches of the extracted core with their own drivers, the node capacitances
-at VP and CTA, and the ZC and POL with the bias, bridge and SPASS. The COND thresholds are fitted
+models and cells: the switches of the extracted core with their own drivers, the boosted drivers'
+charge from CTA at each edge, the node capacitances at VP and CTA, and the ZC and POL with the bias, bridge and SPASS. The COND thresholds are fitted
 from a half MEMS cycle that starts 30 mV short of conduction, as the piezo current one step-response
 delay before each COND edge, so they differ from the currents at the edges themselves. It writes the parameters in its
 run folder and then runs 300 bulk flips and 10 MEMS flips from an empty C_T. The parameters it
@@ -376,6 +378,10 @@ found are given in the following table.
      - 75.3 ohm
      - 107.7 ohm
      - 73.3 ohm
+   * - S1 driver's charge from CTA at turn-on, CTA at 0 V and V_S
+     - 0.46, 4.16 pC
+     - 0.38, 4.53 pC
+     - 0.40, 3.43 pC
    * - C_T at CTA (bank, junctions)
      - 104.4 pF
      - 116.5 pF
@@ -401,15 +407,13 @@ found are given in the following table.
      - 7.9 mV
      - 18.9 mV
 
-At the typical corner the model gives a MEMS flip efficiency of 0.342 against 0.332 from the
-transistors on the same 500 us record, a difference of 0.0094. The model runs the record in 0.3 s,
-against about 6 min for the transistors with the sequencer's RTL in d_cosim. The 300 bulk flips take
-25 to 35 s. The model reads 0.007 to 0.015 higher than the transistors at the three corners. It adds the
-terminal's capacitance to ground to C_P but leaves out the charge that S3 shares with it in phi_0
-and that S2 or S4 then discharges, and the charge that the boosted gates draw from CTA. Neither
-effect was simulated on its own. The bulk figures are far from their limit because the bulk path
-(S1 + SR + S2, 68 to 136 ohm) settles with a time constant of 0.3 to 0.6 us against the 8 us
-phase.
+At the typical corner the model gives a MEMS flip efficiency of 0.331 against 0.332 from the
+transistors on the same 500 us record, a difference of 0.0014. At ss and ff the differences are
+0.0036 and 0.0004. The model runs the record in 0.15 s, against about 5 min for the transistors
+with the sequencer's RTL in d_cosim. The 300 bulk flips take 24 to 25 s. Without the drivers'
+charge the model read 0.007 to 0.015 high. The bulk figures are far from their limit because the
+bulk path (S1 + SR + S2, 68 to 136 ohm) settles with a time constant of 0.3 to 0.6 us against the
+8 us phase.
 
 The planted fault ``boost_cap_small`` draws and netlists the boost capacitor of the S1, S5 and SR
 drivers at 5 um on a side instead of 50. The characterisation then finds the boosted switches

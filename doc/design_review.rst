@@ -166,8 +166,8 @@ drawn core and in the corner runs, are kept in the design failure notes.
 The runs that cover the findings gave the figures below. The switch core is simulated from its
 extracted layout (capacitance only) in every whole-circuit bench, and the other blocks from their
 schematics. "CI" is the sign-off run of a clean clone of commit db26a20; "sim" is one
-``signoff sim`` run of the bench at the corner named (the model, logic and flow rows on commit
-b3c4f6b).
+``signoff sim`` run of the bench at the corner named (the logic and flow rows on commit
+b3c4f6b, the model's on 60c4654).
 
 .. list-table::
    :header-rows: 1

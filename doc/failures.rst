@@ -516,15 +516,19 @@ set; the others are ``signoff sim`` runs of the committed command benches.
 10.4 Model reading high on MEMS flips
 -------------------------------------
 
-:Symptom: The model's MEMS flip efficiency is 0.342 (tt), 0.359 (ss) and 0.327 (ff), against 0.332,
-          0.344 and 0.320 from the transistors. The typical difference (0.0094) meets the
-          agreement row with half of its margin used.
-:Cause: Not isolated. The model has one node for V_PT and adds the terminal's capacitance to
-        ground (1.8 pF at VP) to C_P. The charge that S3 shares with that capacitance in phi_0 and
-        that S2 or S4 then discharges is not modelled, nor is the gate charge that the boosted
-        drivers take from CTA.
-:Fix: None yet; the model is within its row at the typical corner, where the row applies.
-:Run: ``model`` and ``model_agree`` by ``signoff sim`` in ``build/model``.
+:Symptom: The first model gave a MEMS flip efficiency of 0.342 (tt), 0.359 (ss) and 0.327 (ff),
+          against 0.332, 0.344 and 0.320 from the transistors. The typical difference (0.0094)
+          met the agreement row with half of its margin used.
+:Cause: Each boosted driver takes charge from CTA at every edge of its switch, because its boost
+        capacitor's lower plate and the gate are lifted from ground to CTA. A deck with every
+        terminal held at V_S/3 (1.0 V) measured 2.8 pC from CTA at S1's turn-on and 0.4 pC at its
+        turn-off, about 3 % of the bank's charge at each phase. The model had left it out.
+:Fix: The characterisation pulses each boosted driver at eight CTA levels and integrates the
+      charge from CTA over each edge (``char_boost``). The model takes that charge from CTA, or
+      from CTA and CTX together while SR is closed, at each edge. The typical difference fell to
+      0.0014.
+:Run: hand decks in ``build/model/boost``; ``model`` and ``model_agree`` by ``signoff sim`` in
+      ``build/model``.
 
 10.5 Flow script able to empty the project
 ------------------------------------------

@@ -25,7 +25,7 @@ or KLayout and matches its schematic in LVS. Every whole-circuit bench simulates
 (capacitance only); the other blocks are schematics (xschem leaves with junction areas and estimated wire loads,
 hand-written SPICE above them). "CI" is `signoff run` on a clean clone (commit db26a20, 49.6 min on 8 shared
 cores); "sim" is `signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0` (the model rows on commit
-b3c4f6b). The model rows come from the real-number model with its parameters from block simulations at the
+60c4654, the sequencer's on b3c4f6b). The model rows come from the real-number model with its parameters from block simulations at the
 same corner.
 
 The table below gives each row of the specification, the project's own rows and the figures that the model is
@@ -51,8 +51,8 @@ compared with.
 | bulk flip efficiency, flip 1 and 2 from near steady state (`bulk_flip`) | 0.491, 0.489 | 0.488, 0.484 | 0.493, 0.491 | model rows below | CI |
 | ideal MEMS and bulk flip efficiency (`ideal_flip`) | 0.333333, 0.497318 | | | 1/3, 100/201 +- 0.005 | CI |
 | bulk flip efficiency after 300 flips, model (`model.bulk_fe`) | 0.496 | 0.496 | 0.496 | >= 0.42 (stretch 0.45) | sim |
-| MEMS flip efficiency after 10 flips, model (`model.mems_fe`) | 0.342 | 0.359 | 0.327 | | sim |
-| model against transistors, MEMS (`model_agree.delta_fe`) | 0.0094 | | | <= 0.02 | sim |
+| MEMS flip efficiency after 10 flips, model (`model.mems_fe`) | 0.331 | 0.341 | 0.320 | | sim |
+| model against transistors, MEMS (`model_agree.delta_fe`) | 0.0014 | | | <= 0.02 | sim |
 | kit-cell sequencer, COND edges stepped by 10 ps across the clock gate's point: mis-sequenced flips (`seq_sweep`) | 0 of 6 | 0 of 6 | 0 of 6 | 0 (own row) | sim |
 
 The sequencer's own figures do not depend on the analog corner. The stock OpenROAD flow (sky130hd, 154 cells)
