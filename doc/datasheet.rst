@@ -324,6 +324,10 @@ The sequencer's figures are given in the following table. They do not depend on 
      - 0 of 6
      - 0
      - ``seq_sweep``, sim
+   * - mis-sequenced flips, wide kit-cell sweep (each corner)
+     - 0 of 42
+     - 0
+     - ``make seq-sweep``
 
 6. Real-number model
 ====================
@@ -443,7 +447,9 @@ CLK's rise, so the bench finds that point by bisection at each corner and steps 
 armed fall across it in 10 ps steps. The point lies 243 to 282 ps (rise) and 476 to 685 ps (fall)
 ahead of CLK's edge at the pins, because of the delay from COND to GATE. Each step must give exactly
 one flip in POL's order, one-clock phases and gaps, and no output moving outside the flip. No step
-of the three at each edge and corner failed (``seq_sweep``, sim).
+failed, neither of the three at each edge and corner that CI runs (``seq_sweep``, sim) nor of the
+21 at each edge and corner of ``make -j3 seq-sweep`` (ten steps either side of each point, 71 to
+78 min a corner).
 
 The flow script (``flow/run_flow.tcl``) takes the RTL through the kit's stock OpenROAD flow for
 sky130hd (154 cells) in about 2 minutes. The figure script (``flow/flow_figures.tcl``) times the

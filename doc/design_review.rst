@@ -236,7 +236,7 @@ b3c4f6b, the model's on 60c4654).
        were each stepped in 10 ps across the point where the clock gate's GATE meets CLK's rise,
        found by bisection at each corner (the rise 243 to 282 ps and the fall 476 to 685 ps ahead
        of CLK's edge at the pins, because of the delay to GATE). Every step gave one flip in POL's
-       order with one-clock phases and gaps and 28 gated clocks, at all three corners (one step
-       either side of each point). The run with ten steps either side is outside CI
-       (``make seq-sweep``).
-     - ``make seq-check``; ``seq_sweep``, sim
+       order with one-clock phases and gaps and 28 gated clocks, at all three corners: one step
+       either side of each point in CI, and ten either side (42 steps a corner, 71 to 78 min)
+       outside it.
+     - ``make seq-check``; ``seq_sweep``, sim; ``make -j3 seq-sweep``

@@ -53,7 +53,7 @@ compared with.
 | bulk flip efficiency after 300 flips, model (`model.bulk_fe`) | 0.496 | 0.496 | 0.496 | >= 0.42 (stretch 0.45) | sim |
 | MEMS flip efficiency after 10 flips, model (`model.mems_fe`) | 0.331 | 0.341 | 0.320 | | sim |
 | model against transistors, MEMS (`model_agree.delta_fe`) | 0.0014 | | | <= 0.02 | sim |
-| kit-cell sequencer, COND edges stepped by 10 ps across the clock gate's point: mis-sequenced flips (`seq_sweep`) | 0 of 6 | 0 of 6 | 0 of 6 | 0 (own row) | sim |
+| kit-cell sequencer, COND edges stepped by 10 ps across the clock gate's point: mis-sequenced flips (`seq_sweep`; `make -j3 seq-sweep` with ten steps either side) | 0 of 6; 0 of 42 | 0 of 6; 0 of 42 | 0 of 6; 0 of 42 | 0 (own row) | sim |
 
 The sequencer's own figures do not depend on the analog corner. The stock OpenROAD flow (sky130hd, 154 cells)
 routes it with no violation, and the worst slacks with a 5 % derate are 397.09 ns setup and 0.701 ns hold at
