@@ -341,17 +341,19 @@ each step, with the time constant R C_P C_T / (C_P + C_T), where R is the sum of
 on-resistances read from tables against the source voltage over 0 to V_S (8 points). In the bulk
 range SR joins the 470 nF behind S1 or S5. At each edge of S1, S5 and SR the model takes from CTA
 the charge that the switch's boosted driver draws (its boost capacitor's lower plate and the gate
-are lifted from ground to CTA), from a table against the CTA voltage. The step is 10 ns while any phase, SR or FLIP is high and
-100 ns (MEMS) or 1 us (bulk) otherwise, and it is shortened to land on each COND edge. The record
+are lifted from ground to CTA), from a table against the CTA voltage. The step is 10 ns while any
+phase, SR or FLIP is high and 100 ns (MEMS) or 1 us (bulk) otherwise, and it is shortened to land
+on each COND edge. The record
 that the model writes is measured by the same flip-efficiency measurement as the transistor
 benches (``tools/flipfe.tcl``).
 
-The ``model`` command bench characterises the blocks at the corner it runs at, through the sign-off's
-models and cells: the switches of the extracted core with their own drivers, the boosted drivers'
-charge from CTA at each edge, the node capacitances at VP and CTA, and the ZC and POL with the bias, bridge and SPASS. The COND thresholds are fitted
-from a half MEMS cycle that starts 30 mV short of conduction, as the piezo current one step-response
-delay before each COND edge, so they differ from the currents at the edges themselves. It writes the parameters in its
-run folder and then runs 300 bulk flips and 10 MEMS flips from an empty C_T. The parameters it
+The ``model`` command bench characterises the blocks at the corner it runs at, through the
+sign-off's models and cells: the switches of the extracted core with their own drivers, the boosted
+drivers' charge from CTA at each edge, the node capacitances at VP and CTA, and the ZC and POL with
+the bias, bridge and SPASS. The COND thresholds are fitted from a half MEMS cycle that starts 30 mV
+short of conduction, as the piezo current one step-response delay before each COND edge, so they
+differ from the currents at the edges themselves. It writes the parameters in its run folder and
+then runs 300 bulk flips and 10 MEMS flips from an empty C_T. The parameters it
 found are given in the following table.
 
 .. list-table::

@@ -70,6 +70,27 @@ proc characterise::pwl {holds} {
     return "pwl([join $points { }])"
 }
 
+# The drawn core on its supplies and bias, PHI_P, PHI_0, PHI_N and SR on the pins named in
+# PHASES (a phase input can be 0), each driven from VDDL levels through 50 ohm by GATE's holds.
+# LINES go between the core and the phase sources, where a deck wants them in that order.
+proc characterise::core_rig {phases gate {lines ""}} {
+    set body "
+* ---- supplies and bias --------------------------------------------------------------
+vsup  vs   0 \{vdd\}
+vlog  vddl 0 \{vddl\}
+vokh  okh  0 \{vdd\}
+ibias vs ibvb 10n
+
+* ---- core and its inputs --------------------------------------------------------------
+xcore vp vn cta ctx vs 0 vddl okh ibvb [join $phases] 0 flh sshc_core
+cflh  flh 0 5f
+$lines"
+    dict for {name holds} $gate {
+        append body "v$name ${name}_s 0 [pwl $holds]\nr$name ${name}_s $name 50\n"
+    }
+    return $body
+}
+
 # ---- switches ---------------------------------------------------------------
 # The drawn core with every switch driven by its own driver. Each phase holds its switches on
 # while the source voltage steps from 0 to V_S, with dv across each closed switch.
@@ -113,20 +134,7 @@ proc characterise::switches {dir vdd vddl} {
         phn [list 0 0 11.0 $vddl 15.0 0] \
         psr [list 0 0 0.5 $vddl 5.0 0 10.5 $vddl 15.0 0]]
 
-    set body "
-* ---- supplies and bias --------------------------------------------------------------
-vsup  vs   0 \{vdd\}
-vlog  vddl 0 \{vddl\}
-vokh  okh  0 \{vdd\}
-ibias vs ibvb 10n
-
-* ---- core and its inputs --------------------------------------------------------------
-xcore vp vn cta ctx vs 0 vddl okh ibvb php ph0 phn psr 0 flh sshc_core
-cflh  flh 0 5f
-"
-    dict for {name holds} $gate {
-        append body "v$name ${name}_s 0 [pwl $holds]\nr$name ${name}_s $name 50\n"
-    }
+    set body [core_rig {php ph0 phn psr} $gate]
     foreach name {cta vp vn ctx} {
         append body "vt$name $name 0 [pwl [set $name]]\n"
     }
@@ -203,21 +211,11 @@ proc characterise::boost {dir vdd vddl} {
         }
     }
 
-    set body "
-vsup  vs   0 \{vdd\}
-vlog  vddl 0 \{vddl\}
-vokh  okh  0 \{vdd\}
-ibias vs ibvb 10n
-xcore vp vn cta ctx vs 0 vddl okh ibvb php 0 phn psr 0 flh sshc_core
-cflh  flh 0 5f
-vtcta cta 0 [pwl $level]
-vtvp  vp  0 [pwl $level]
-vtvn  vn  0 [pwl $level]
-vtctx ctx 0 [pwl $level]
-"
-    dict for {name holds} $gate {
-        append body "v$name ${name}_s 0 [pwl $holds]\nr$name ${name}_s $name 50\n"
+    set terminals ""
+    foreach name {cta vp vn ctx} {
+        append terminals "vt$name $name 0 [pwl $level]\n"
     }
+    set body [core_rig {php 0 phn psr} $gate $terminals]
     append body "
 .option reltol=1e-4
 .control

@@ -108,7 +108,6 @@ module sshc_afe_rn (
     return lookup(switch_index, v);
   endfunction
 
-
   function automatic real min2(input real a, input real b);
     return a < b ? a : b;
   endfunction
