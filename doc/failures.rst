@@ -549,3 +549,25 @@ set; the others are ``signoff sim`` runs of the committed command benches.
         returned from inside nested loops.
 :Fix: Other names, and the function returns only at its end.
 :Run: ``tclsh tests/rtl/logic_bench.tcl build/logicwork/run``.
+
+10.7 Drivers' charge window taking the bank's charge
+----------------------------------------------------
+
+:Symptom: The first ``char_boost`` run gave 45 pC for SR's turn-off edge at every CTA level but the
+          last, against 0.6 to 0.8 pC for the other edges, and the model's bulk figure fell from
+          0.496 to 0.494.
+:Cause: The integration window ran 0.5 us past each edge and so took in the 20 ns ramp of the CTA
+        source to the next level, which charges the 104 pF bank.
+:Fix: The window ends 0.4 us after each edge, before the next ramp.
+:Run: ``signoff sim signoff/sshc.toml model --corner tt_3v0_27c`` in ``build/model/sim2_tt``.
+
+10.8 Wide synchroniser sweep stopped by the bench's time-out
+------------------------------------------------------------
+
+:Symptom: The first ``make seq-sweep`` runs stopped at every corner with "ngspice had not finished
+          after 30 minutes", about two thirds through their records.
+:Cause: Ten steps either side take 34 records in one ngspice run, about 75 minutes a corner, and
+        the bench allows 30 minutes, which CI's one-step run needs.
+:Fix: The wide sweep runs from ``signoff/sweep/sshc_sweep.toml``, which includes the project's
+      configuration with every time-out four times as long, and the three corners run together.
+:Run: ``make -j3 seq-sweep`` in ``build/sweep/wide``.
