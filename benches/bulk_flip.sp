@@ -17,7 +17,7 @@ rp   vp vn 10meg
 
 * ---- storage rail, logic rail, external C_T ---------------------------------------------------
 cs    vs 0 1u
-vvddl vddl_s 0 {vddl}
+vvddl vddl_s 0 pwl(0 0 3u {vddl})
 rvddl vddl_s vddl 10
 cvddl vddl 0 100p
 cx    ctx 0 470n
@@ -25,7 +25,7 @@ cx    ctx 0 470n
 * ---- clock, enable, range -------------------------------------------------------------------
 vclk   clk_s 0 pulse(0 {vddl} 100n 2n 2n 248n 500n)
 rclk   clk_s clk 50
-ven    en_s 0 pwl(0 0 2u 0 2.002u {vddl})
+ven    en_s 0 pwl(0 0 4u 0 4.002u {vddl})
 ren    en_s en 50
 vrange range_s 0 {vddl}
 rrange range_s range 50
@@ -39,7 +39,7 @@ xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_o
 * conducting start, C_T near its bulk steady state
 .ic v(vs)={vdd} v(vp)={vdd + 0.05} v(vn)=0 v(ctx)={vct} v(xafe.cta)={vct}
 
-.option reltol=1e-4
+.option reltol=1e-4 klu
 .control
 set num_threads=1
 save v(vp) v(vn) v(vs) v(ctx) v(vddl) v(cond_l) v(xafe.cta) v(xafe.xcore.g1) v(xafe.xcore.g2)

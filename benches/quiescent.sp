@@ -28,7 +28,7 @@ rvs   vs_s vs 1
 cs    vs 0 1u
 
 * ---- logic rail, external C_T ----------------------------------------------------------------
-vvddl vddl_s 0 {vddl}
+vvddl vddl_s 0 pwl(0 0 3u {vddl})
 rvddl vddl_s vddl 10
 cvddl vddl 0 100p
 cx    ctx 0 470n
@@ -36,7 +36,7 @@ cx    ctx 0 470n
 * ---- clock, enable, range -------------------------------------------------------------------
 vclk   clk_s 0 pulse(0 {vddl} 100n 2n 2n 248n 500n)
 rclk   clk_s clk 50
-ven    en_s 0 pwl(0 0 2u 0 2.002u {vddl})
+ven    en_s 0 pwl(0 0 4u 0 4.002u {vddl})
 ren    en_s en 50
 vrange range 0 0
 
@@ -46,7 +46,6 @@ xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_o
 
 * conducting start: V_PT = V_S, C_T empty, bias on
 .ic v(vs)={vdd} v(vp)={vdd+0.05} v(vn)=0 v(ctx)=0 v(xafe.cta)=0
-.nodeset v(vddl_ok)={vddl}
 
 * ---- kit-cell sequencer: one flip from 60 us, then gated idle ----------------------------------
 vvddl_k  vddl_ks 0 {vddl}
@@ -72,12 +71,12 @@ csr_k sr_k 0 5f
 cfl_k fl_k 0 5f
 
 * Kit-cell flops settle wrong at looser tolerances (d_cosim forces trtol to 1).
-.option reltol=1e-4 trtol=1
+.option reltol=1e-4 trtol=1 klu
 .control
 set num_threads=1
 save v(cond_l) v(flip_l) v(vddl) v(fl_k) v(xseq.n_gclk)
 + i(vvs) i(vvddl) i(vvddl_k) i(v.xafe.vprobe_ibok)
-tran 5n 100u 1u 10n
+tran 5n 100u 1u 25n
 let twin0 = 85e-6
 let twin1 = 100e-6
 

@@ -17,6 +17,7 @@ proc main {root ranges} {
     foreach range $ranges {
         set figures [model::run $root $dir $binary $params $range]
         dict for {key value} $figures {
+            if {$key eq "fe_each"} continue
             if {$key eq "cpu_s"} {
                 puts "model run time, $range: $value s"
             } else {

@@ -26,42 +26,58 @@ proc model::compile {root dir} {
 }
 
 # Runs one range and returns its figures: fe (the flip-efficiency measurement on the record),
-# flips, order_ok and the CPU seconds of the run.
-proc model::run {root dir binary params range} {
+# fe_each (every measured flip in turn), flips, order_ok and the CPU seconds of the run.
+# A preset run names its own record and gives flips, t_stop and the piezo's phase and C_T's
+# start as in a transistor deck: {name bulk_preset flips 2 t_stop 2.95e-3 phase_deg 149.76 v_ct0 1.49}.
+proc model::run {root dir binary params range {preset {}}} {
     variable runs
-    set flips [dict get $runs $range flips]
-    set half [dict get $runs $range half_period]
-    set t_stop [expr {$flips * $half}]
-    set record_from [expr {max(0.0, $t_stop - 10 * $half)}]
-    set record [file join $dir model_$range.txt]
-    set log [file join $dir model_$range.log]
+    if {[dict size $preset]} {
+        set name [dict get $preset name]
+        set flips [dict get $preset flips]
+        set t_stop [dict get $preset t_stop]
+        set record_from 0.0
+        set start_args [list +phase_deg=[dict get $preset phase_deg] +v_ct0=[dict get $preset v_ct0]]
+    } else {
+        set name $range
+        set flips [dict get $runs $range flips]
+        set half [dict get $runs $range half_period]
+        set t_stop [expr {$flips * $half}]
+        set record_from [expr {max(0.0, $t_stop - 10 * $half)}]
+        set start_args {}
+    }
+    set record [file join $dir model_$name.txt]
+    set log [file join $dir model_$name.log]
 
     set start [clock milliseconds]
     if {[catch {
-        exec vvp -n $binary +params=$params +range=$range +t_stop=$t_stop \
+        exec vvp -n $binary +params=$params +range=$range +t_stop=$t_stop {*}$start_args \
             +record_from=$record_from +record=$record >$log 2>@1
     } message]} {
-        throw {MODEL} "the $range run failed: $message (see $log)"
+        throw {MODEL} "the $name run failed: $message (see $log)"
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set channel [open $log]
     set text [read $channel]
     close $channel
     if {![regexp -line {^flips = (\d+)$} $text -> counted]} {
-        throw {MODEL} "the $range run printed no flip count (see $log)"
+        throw {MODEL} "the $name run printed no flip count (see $log)"
     }
     if {$counted != $flips} {
-        throw {MODEL} "the $range run made $counted flips, not $flips"
+        throw {MODEL} "the $name run made $counted flips, not $flips"
     }
 
     source [file join $root tools flipfe.tcl]
     try {
-        set figures [flipfe::figures [flipfe::measure [flipfe::read_table $record]] 10]
+        set measured [flipfe::measure [flipfe::read_table $record]]
+        set figures [flipfe::figures $measured [expr {min($flips, 10)}]]
     } trap {FLIPFE DATA} {message} {
         throw {MODEL} "measurement of $record: $message"
     }
+    set each {}
+    foreach flip $measured { lappend each [format %.6f [dict get $flip fe]] }
     return [dict create \
         fe       [format %.6f [dict get $figures fe]] \
+        fe_each  $each \
         order_ok [dict get $figures order_ok] \
         cpu_s    [format %.2f $seconds]]
 }

@@ -21,6 +21,8 @@ module sshc_afe_rn (
   localparam real DT_FINE = 10.0e-9;
 
   real i_amp, freq, c_p, dt_coarse;
+  real phase;         // of I_P at t = 0, radians (sin); the peak by default
+  real v_ct0;         // C_T's start, CTA and CTX together
 
   // ---- block parameters ---------------------------------------------------------------
   // One 'name value' line each, written by the characterisation at this corner.
@@ -173,7 +175,7 @@ module sshc_afe_rn (
     real c_pe, i_mid, d, v_lim, v_new, v_t, i_old;
     bit  lumped;
     c_pe  = c_p + c_vp;
-    i_mid = i_amp * $cos(2.0 * PI * freq * (t + 0.5 * step));
+    i_mid = i_amp * $sin(2.0 * PI * freq * (t + 0.5 * step) + phase);
     i_old = i_c;
     i_c   = 0.0;
 
@@ -253,16 +255,19 @@ module sshc_afe_rn (
       i_amp = 18.8e-6; freq = 10.0e3; c_p = 100.0e-12; dt_coarse = 100.0e-9;
     end
     if (!$value$plusargs("t_stop=%f", t_stop)) $fatal(1, "no +t_stop=SECONDS");
+    if (!$value$plusargs("phase_deg=%f", phase)) phase = 90.0;
+    phase = phase * PI / 180.0;
+    if (!$value$plusargs("v_ct0=%f", v_ct0)) v_ct0 = 0.0;
     if (!$value$plusargs("record_from=%f", record_from)) record_from = 0.0;
     if (!$value$plusargs("record=%s", record_path)) $fatal(1, "no +record=FILE");
     record_fd = $fopen(record_path, "w");
     if (record_fd == 0) $fatal(1, "cannot write %s", record_path);
     $fdisplay(record_fd, "time vp vn cta g1 g2 g3 g4 g5 vs");
 
-    // conducting start with C_T empty, as the transistor benches start
+    // conducting start, C_T empty unless preset, as the transistor benches start
     v_pt     = v_s + v_on;
-    v_ct     = 0.0;
-    v_cx     = 0.0;
+    v_ct     = v_ct0;
+    v_cx     = v_ct0;
     zc_on    = 1'b0;
     cond_due = -1.0;
     running  = 1'b1;
