@@ -22,6 +22,7 @@ cx    ctx 0 470n
 xtop vp vn vs 0 vddl ctx clk en range sshc_top
 
 .ic v(vs)=0 v(vp)=0 v(vn)=0 v(ctx)=0
+.option klu
 .control
 set num_threads=1
 save v(vs) v(vp) v(vn) v(xtop.xafe.vr) v(xtop.xafe.vmax) v(xtop.xafe.condh) v(xtop.xafe.spg)

@@ -30,7 +30,7 @@ cp    vp vn {cpz}
 rp    vp vn 10meg
 
 cs    vs 0 1u
-vvddl vddl_s 0 {vddl}
+vvddl vddl_s 0 pwl(0 0 3u {vddl})
 rvddl vddl_s vddl 10
 cvddl vddl 0 100p
 cx    ctx 0 470n
@@ -54,13 +54,12 @@ xbn   clk en range_bn cond_bn pol_bn ok_bn rs_bn pp_bn p0_bn pn_bn sr_bn fl_bn g
 .ic v(xmems.vs)={vdd} v(xmems.vp)={vdd+0.05} v(xmems.vn)=0 v(xmems.xafe.cta)={vdd/3} v(xmems.ctx)=0
 .ic v(xbp.vs)={vdd} v(xbp.vp)={vdd+0.05} v(xbp.vn)=0 v(xbp.xafe.cta)={vdd/2} v(xbp.ctx)={vdd/2}
 .ic v(xbn.vs)={vdd} v(xbn.vn)={vdd+0.05} v(xbn.vp)=0 v(xbn.xafe.cta)={vdd/2} v(xbn.ctx)={vdd/2}
-.nodeset v(ok_mems)={vddl} v(ok_bp)={vddl} v(ok_bn)={vddl}
 
 * ---- shared clock and enable ----------------------------------------------------------------
-vvddl_b vddl_b 0 {vddl}
+vvddl_b vddl_b 0 pwl(0 0 3u {vddl})
 vclk    clk_s 0 pulse(0 {vddl} 100n 2n 2n 248n 500n)
 rclk    clk_s clk 50
-ven     en_s 0 pwl(0 0 2u 0 2.002u {vddl})
+ven     en_s 0 pwl(0 0 4u 0 4.002u {vddl})
 ren     en_s en 50
 
 * ---- sequencers: RTL in d_cosim, one copy a case --------------------------------------------
@@ -87,7 +86,7 @@ aseq_out [d_pp_mems d_p0_mems d_pn_mems d_sr_mems d_fl_mems d_pp_bp d_p0_bp d_pn
 +        seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
 
-.option reltol=1e-4
+.option reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -103,7 +102,7 @@ save v(cond_mems) v(cond_bp) v(cond_bn) v(vddl_b) v(xmems.flip_l) v(xbp.flip_l) 
 * MEMS crossings fall every 50 us from 25 us, and each bulk flip ends by about 30 us after
 * its crossing at 420 us. The record stops 10 us or more after the last bulk flip and
 * before the MEMS crossing at 475 us.
-tran 5n 460u 1u 10n
+tran 5n 460u 1u 25n
 
 * ---- one table a case -----------------------------------------------------------------------
 * COND must have been high before the first crossing and FLIP must rise as often as there

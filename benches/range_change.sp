@@ -14,7 +14,7 @@ rp   vp vn 10meg
 
 * ---- storage rail, logic rail, external C_T ---------------------------------------------------
 cs   vs 0 1u
-vvddl vddl_s 0 {vddl}
+vvddl vddl_s 0 pwl(0 0 3u {vddl})
 rvddl vddl_s vddl 10
 cvddl vddl 0 100p
 cx   ctx 0 470n
@@ -22,7 +22,7 @@ cx   ctx 0 470n
 * ---- clock, enable, range -------------------------------------------------------------------
 vclk  clk_s 0 pulse(0 {vddl} 100n 2n 2n 248n 500n)
 rclk  clk_s clk 50
-ven   en_s 0 pwl(0 0 2u 0 2.002u {vddl})
+ven   en_s 0 pwl(0 0 4u 0 4.002u {vddl})
 ren   en_s en 50
 vrange range 0 0
 
@@ -32,9 +32,8 @@ xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_o
 
 * conducting start with CTA and CTX where bulk flipping leaves them
 .ic v(vs)={vdd} v(vp)={vdd+0.05} v(vn)=0 v(ctx)={0.4975*vdd} v(xafe.cta)={0.4975*vdd}
-.nodeset v(vddl_ok)={vddl}
 
-.option reltol=1e-4
+.option reltol=1e-4 klu
 .control
 set num_threads=1
 save v(vp) v(vn) v(vs) v(xafe.cta) v(xafe.xcore.g1) v(xafe.xcore.g2) v(xafe.xcore.g3)
@@ -43,7 +42,7 @@ save v(vp) v(vn) v(vs) v(xafe.cta) v(xafe.xcore.g1) v(xafe.xcore.g2) v(xafe.xcor
 + v(xafe.xcore.xd1_gi) v(xafe.xcore.xd1_x) v(xafe.xcore.xd1_bt) v(xafe.xcore.xd1_bb) v(xafe.xcore.xd1_inb) v(xafe.xcore.xd1_on) v(xafe.xcore.xd1_offd)
 + v(xafe.xcore.xd5_gi) v(xafe.xcore.xd5_x) v(xafe.xcore.xd5_bt) v(xafe.xcore.xd5_bb) v(xafe.xcore.xd5_inb) v(xafe.xcore.xd5_on) v(xafe.xcore.xd5_offd)
 + v(xafe.xcore.xdr_gi) v(xafe.xcore.xdr_x) v(xafe.xcore.xdr_bt) v(xafe.xcore.xdr_bb) v(xafe.xcore.xdr_inb) v(xafe.xcore.xdr_on) v(xafe.xcore.xdr_offd)
-tran 5n 80u 1u 10n
+tran 5n 80u 1u 25n
 
 * self-checks: conducting before the first crossing, bias alive after the last flip
 meas tran cond_pre max v(cond_l) from=5u to=25u

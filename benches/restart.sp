@@ -20,7 +20,7 @@ rp   vp vn 10meg
 vvs   vs_s 0 {vdd}
 rvs   vs_s vs 1
 cs    vs 0 1u
-vvddl vddl_s 0 {vddl}
+vvddl vddl_s 0 pwl(0 0 3u {vddl})
 rvddl vddl_s vddl 10
 cvddl vddl 0 100p
 cx    ctx 0 470n
@@ -28,7 +28,7 @@ cx    ctx 0 470n
 * ---- clock, enable, range -------------------------------------------------------------------
 vclk   clk_s 0 pulse(0 {vddl} 100n 2n 2n 248n 500n)
 rclk   clk_s clk 50
-ven    en_s 0 pwl(0 0 2u 0 2.002u {vddl})
+ven    en_s 0 pwl(0 0 4u 0 4.002u {vddl})
 ren    en_s en 50
 vrange range 0 0
 
@@ -37,7 +37,6 @@ xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_o
 .include seq_rtl.inc
 
 .ic v(vs)={vdd} v(vp)=0 v(vn)=2.99 v(xafe.cta)=0 v(ctx)=0
-.nodeset v(vddl_ok)={vddl}
 
 * ---- bench logic: I_P cut 15 us after the first COND rise from 350 us ------------------------
 * The sequencer has armed by then, so the cut ends a conduction as a crossing would.
@@ -51,13 +50,13 @@ acut_o [d_cut] [cut] ev_dac
 .model ev_15u d_buffer rise_delay=15u fall_delay=1n
 .model ev_dac dac_bridge out_low=0 out_high=1 t_rise=100n t_fall=100n
 
-.option reltol=1e-4
+.option reltol=1e-4 klu
 .control
 set num_threads=1
 save v(cut) v(restart) v(cond_l) v(flip_l) v(vddl) v(vp) v(vn) v(vs) v(xafe.cta)
 + v(xafe.xcore.g1) v(xafe.xcore.g2) v(xafe.xcore.g3) v(xafe.xcore.g4) v(xafe.xcore.g5)
 + i(vvs) i(v.xafe.vprobe_ibok)
-tran 5n 640u 1u 10n
+tran 5n 640u 1u 25n
 
 let n = length(time)
 let late = time[1,n-1]
