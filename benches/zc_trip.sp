@@ -17,7 +17,9 @@ vsup sup 0 {vdd}
 rst   sup tvs 1k
 cst   tvs 0 1u
 xtb   tvs 0 tzb tpb tok tvb trt sshc_bias
-xtz   tvr tvs tvmax tspg tcond 0 tzb 0 sshc_zc
+vtzr  tvr tvrz 0
+vtzs  tvs tvsz 0
+xtz   tvrz tvsz tvmax tspg tcond 0 tzb 0 sshc_zc
 xtp   tvr tvs tspg tvmax 0 sshc_pass
 xtbr  tvp tvn tvr 0 sshc_bridge
 xtpol tvp tvn tvs tpolh tpb 0 sshc_pol
@@ -64,6 +66,25 @@ rpvp  pvpsrc pvp 10k
 vpvn  pvnsrc 0 {vdd/2}
 vpvp  pvpsrc 0 pwl(0 {vdd/2-1} 60u {vdd/2-1} 60.01u {vdd/2+1} 80u {vdd/2+1} 80.01u {vdd/2-1} 100u {vdd/2-0.05} 150u {vdd/2+0.05})
 
+* ---- thresholds in SPASS current: a slow ramp into VR --------------------------------
+* 4.7 nF on VR as in bulk; 0 to 6 uA and back over 200 us each way, so the ZC's
+* delay moves the edges by a few nanoamps only. VR's current is read at COND's edges.
+rrst  sup rvs 1k
+crst  rvs 0 1u
+xrb   rvs 0 rzb rpb rok rvb rrt sshc_bias
+vrzr  rvr rvrz 0
+vrzs  rvs rvsz 0
+xrz   rvrz rvsz rvmax rspg rcond 0 rzb 0 sshc_zc
+xrp   rvr rvs rspg rvmax 0 sshc_pass
+crvr  rvr 0 4.7n
+crc   rcond 0 5f
+irmp  0 rvr dc 0 pwl(0 0 40u 0 240u 6u 440u 0)
+xrpb  rpb rpb 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1
+xrok  rok rok 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1
+xrvb  rvb rvb 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1
+xrrt  rrt rrt 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1
+.ic v(rvs)={vdd} v(rvr)={vdd+0.02} v(rspg)={vdd} v(rvmax)={vdd}
+
 * ---- idle currents: each block on its own ammeter ----------------------------------
 rqst  sup qvs 1k
 cqst  qvs 0 1n
@@ -83,12 +104,13 @@ xqok  qokd qokd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1
 xqvb  qvbd qvbd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1
 xqrt  qrtd qrtd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1
 
+.save v(rcond) v(rvs) i(vrzr) i(vrzs) i(vtzr) i(vtzs)
 .save v(sspg) v(tvr) v(tvs) v(tcond) v(tpolh) v(scond) v(svr) v(svs) v(ppolh) v(pvp) v(pvn) v(pvs)
 .save i(viqb) i(viqz) i(viqp) i(viqzb) i(viqpb) i(viqok) i(viqvb) i(viqrt)
 
 .control
 set num_threads=1
-tran 5n 150u 0 20n uic
+tran 5n 450u 0 20n uic
 
 * half cycle: COND rises, then falls before the current reverses at 90 us
 * (edges are counted up to 95 us, before the other terminal can conduct)
@@ -155,6 +177,33 @@ let pdiff = 1000*(v(pvp) - v(pvn))
 meas tran pol_offset_mv find pdiff at=tpt
 echo pol_delay_rise_us = $&pol_delay_rise_us
 echo pol_delay_fall_us = $&pol_delay_fall_us
+
+* thresholds: ramp current at COND's rise and fall
+let rhalf = v(rvs)/2
+let trr = -1
+let trf = -1
+meas tran trr when v(rcond)=rhalf rise=1 td=40u
+meas tran trf when v(rcond)=rhalf fall=1 td=$&trr
+let cond_rise_ua = 6*(trr - 40u)/200u
+let cond_fall_ua = 6*(440u - trf)/200u
+echo cond_rise_ua = $&cond_rise_ua
+echo cond_fall_ua = $&cond_fall_ua
+
+* the ZC's own draw (VR and VS pins) while SPASS conducts: at 6 uA on the ramp, and
+* the mean over the MEMS half cycle from COND's rise to its fall
+let izc_ramp = i(vrzr) + i(vrzs)
+let izc_half = i(vtzr) + i(vtzs)
+let zc_draw_6u_na = -1
+meas tran zc_draw_6u_na find izc_ramp at=240u
+let zc_draw_6u_na = 1e9*zc_draw_6u_na
+let zc_mean_cond_na = -1
+meas tran zc_mean_cond_na avg izc_half from=tr1 to=tf1
+let zc_mean_cond_na = 1e9*zc_mean_cond_na
+meas tran zc_peak_cond_na max izc_half from=tr1 to=tf1
+let zc_peak_cond_na = 1e9*zc_peak_cond_na
+echo zc_draw_6u_na = $&zc_draw_6u_na
+echo zc_mean_cond_na = $&zc_mean_cond_na
+echo zc_peak_cond_na = $&zc_peak_cond_na
 
 * idle currents at the end of the run
 let n = length(time) - 1

@@ -19,11 +19,15 @@
 
 * rectifier and pass switch
 xbr   VP VN VR GND                               sshc_bridge
-xpass VR VS SPG VMAX GND                         sshc_pass
+xpass VR VSP SPG VMAX GND                        sshc_pass
+* ammeter on SPASS's output, so a bench can split the V_S pin current from the harvest
+vprobe_pass VSP VS 0
 
 * bias and comparators
 xbias VS GND IBZC IBPOL IBOK IBVB IBRT           sshc_bias
-xzc   VR VS VMAX SPG CONDH FLIPH IBZC GND        sshc_zc
+xzc   VRZ VS VMAX SPG CONDH FLIPH IBZC GND       sshc_zc
+* ammeter on the ZC's draw from VR
+vprobe_zcvr VR VRZ 0
 xpol  VP VN VS POLH IBPOL GND                    sshc_pol
 xok   VDDL VS OKH IBOK_P GND                     sshc_vddlok
 * ammeter on one bias output, for the benches' bias-alive checks
