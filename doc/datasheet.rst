@@ -132,9 +132,9 @@ The sequence timing is given in the following table, in periods of the 2 MHz clo
 
 A flip is armed only if COND is still high at the end of blanking, so a dip of COND at the onset of
 conduction is ignored. The armed COND fall raises FLIP at once, which holds SPASS off and masks COND
-through the flip. Note that the arming decision uses COND as sampled two clocks earlier, so a dip
-that starts in the last two clocks of blanking still arms, and the flip then waits for the next
-COND fall. If no COND rise comes for about two vibration
+through the flip. A COND fall in the last three clocks of blanking is caught as it happens, so the
+trigger is never left armed with COND low, and the next COND rise starts a new blanking. If no COND
+rise comes for about two vibration
 periods with EN = 1, the restart timer wakes one flip. This matters when V_S is at or above the
 piezo's open-circuit amplitude (2.99 V), where a missed crossing would otherwise stop flipping.
 

@@ -29,7 +29,7 @@ module sshc_seq (
   logic       pol_l, range_l;
   logic       sync1, sync2;
   logic       cond1, cond2, cond3;
-  logic       idle_r, armed_r;
+  logic       idle_r, armed_r, watch_r;
   logic       phi_p_r, phi_0_r, phi_n_r, sr_r, flip_r;
 
   // ---- asynchronous events ---------------------------------------------------------
@@ -41,6 +41,16 @@ module sshc_seq (
     if (!ev_fall_rst_n) ev_fall <= 1'b0;
     else                ev_fall <= 1'b1;
 
+  // A second flop catches every COND fall from three clocks before the end of blanking until
+  // the state leaves ARMED, and only wakes the clock. cond2 sees COND two clocks late, so
+  // without it a fall in the last two clocks of blanking would arm with COND already low. A
+  // fall at the arming edge itself ends in IDLE, or in a flip at once if ev_fall caught it.
+  logic ev_late;
+  wire  ev_late_rst_n = rst_n & watch_r;
+  always_ff @(negedge COND or negedge ev_late_rst_n)
+    if (!ev_late_rst_n) ev_late <= 1'b0;
+    else                ev_late <= 1'b1;
+
   logic ev_rst;
   wire  ev_rst_rst_n = rst_n & (idle_r | armed_r);
   always_ff @(posedge RESTART or negedge ev_rst_rst_n)
@@ -48,15 +58,19 @@ module sshc_seq (
     else               ev_rst <= 1'b1;
 
   wire trig = ev_fall | ev_rst;
-  wire wake = (idle_r & COND) | trig;
+  // A late fall with no flip behind it wakes ARMED only to leave it for IDLE. The
+  // synchroniser is cleared on the way, or IDLE would take its last wake as a new rise.
+  wire disarm = armed_r & sync2 & ~trig;
+  wire wake = (idle_r & COND) | trig | (armed_r & ev_late);
   wire busy = ~idle_r & ~armed_r;
 
   // ---- clock gate --------------------------------------------------------------------
   // A COND pulse shorter than two clocks would otherwise close the gate with the start
   // synchroniser half set, and the next wake would move the state on a clipped first clock.
   wire flushing = idle_r & (sync1 | sync2);
+  wire gate_en = wake | busy | flushing;
   wire gclk;
-  sky130_fd_sc_hd__dlclkp_1 u_icg (.CLK(CLK), .GATE(wake | busy | flushing), .GCLK(gclk));
+  sky130_fd_sc_hd__dlclkp_1 u_icg (.CLK(CLK), .GATE(gate_en), .GCLK(gclk));
 
   // ---- start synchroniser and COND sampling --------------------------------------------
   always_ff @(posedge gclk or negedge rst_n)
@@ -67,8 +81,8 @@ module sshc_seq (
       cond2 <= 1'b0;
       cond3 <= 1'b0;
     end else begin
-      sync1 <= wake;
-      sync2 <= sync1;
+      sync1 <= wake & ~disarm;
+      sync2 <= sync1 & ~disarm;
       cond1 <= COND;
       cond2 <= cond1;
       cond3 <= cond2;
@@ -109,10 +123,13 @@ module sshc_seq (
         end
       end
       ARMED: if (sync2) begin
-        ncnt   = 5'd0;
-        npol   = POL;
-        nrange = RANGE;
-        nstate = RANGE ? PRE : P1;
+        ncnt = 5'd0;
+        if (trig) begin
+          npol   = POL;
+          nrange = RANGE;
+          nstate = RANGE ? PRE : P1;
+        end else
+          nstate = IDLE;
       end
       PRE: nstate = P1;
       P1, P2, P3: if (cnt == width) begin
@@ -127,8 +144,9 @@ module sshc_seq (
   end
 
   // Outputs come straight from flops, each the decode of the next state.
-  wire first = (nstate == P1);
-  wire last  = (nstate == P3);
+  wire first   = (nstate == P1);
+  wire last    = (nstate == P3);
+  wire late    = (nstate == BLANK) & (ncnt >= blank - 5'd2);
   wire in_flip = (nstate == PRE) | (nstate == P1) | (nstate == G1) | (nstate == P2) |
                  (nstate == G2)  | (nstate == P3) | (nstate == G3);
 
@@ -140,6 +158,7 @@ module sshc_seq (
       range_l <= 1'b0;
       idle_r  <= 1'b1;
       armed_r <= 1'b0;
+      watch_r <= 1'b0;
       phi_p_r <= 1'b0;
       phi_0_r <= 1'b0;
       phi_n_r <= 1'b0;
@@ -152,6 +171,7 @@ module sshc_seq (
       range_l <= nrange;
       idle_r  <= (nstate == IDLE);
       armed_r <= (nstate == ARMED);
+      watch_r <= late | (nstate == ARMED);
       phi_p_r <= (first & npol) | (last & ~npol);
       phi_0_r <= (nstate == P2);
       phi_n_r <= (first & ~npol) | (last & npol);

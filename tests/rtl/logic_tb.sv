@@ -534,6 +534,58 @@ module logic_tb;
     end_case();
   endtask
 
+  // COND falls near the end of blanking, then a conduction with an onset dip. The arming
+  // edge is 19 clocks after the clock that COND's rise follows (35 in bulk). A fall before it
+  // must not arm, a fall after it flips at once, and the dip of the next conduction never flips.
+  task automatic case_late_fall(input string name, input bit bulk, input realtime from,
+                                input int steps, input realtime stride);
+    int      base;
+    realtime arming, fall, rise, offset;
+    begin_case(name);
+    range_sel = bulk;
+    for (int j = 0; j < steps; j++) begin
+      offset = from + j * stride;
+      pol_bench = j % 2;
+      base = flip_at.size();
+      @(posedge clk);
+      arming = $realtime + (bulk ? 35.0 : 19.0) * CLOCK;
+      #100 cond_bench = 1'b1;
+      wait_until(arming - (bulk ? 35.0 : 19.0) * CLOCK + offset);
+      cond_bench = 1'b0;
+      fall = $realtime;
+      #(bulk ? 30000 : 5000);
+      if (fall < arming - 5.0)
+        check($sformatf("no flip for a fall %.0f ns before arming", arming - fall),
+              flip_at.size() == base);
+      else if (fall > arming + 20.0)
+        check($sformatf("a flip at a fall %.0f ns after arming", fall - arming),
+              flips_since(base, fall, fall + 5.0) == 1 && flip_at.size() == base + 1);
+      else
+        check($sformatf("at most a flip at once for a fall %.0f ns from arming", fall - arming),
+              flip_at.size() == base || flips_since(base, fall, fall + 5.0) == 1);
+      check($sformatf("idle %.0f ns from arming", fall - arming), dut.state == 4'd0);
+      $display("  fall %.0f ns from arming: %0d flips", fall - arming, flip_at.size() - base);
+
+      base = flip_at.size();
+      align();
+      cond_bench = 1'b1;
+      rise = $realtime;
+      #1500 cond_bench = 1'b0;
+      #400  cond_bench = 1'b1;
+      #(bulk ? 30000 : 15000);
+      check($sformatf("no flip at the onset dip (fall %.0f ns from arming)", fall - arming),
+            flips_since(base, rise, $realtime) == 0);
+      cond_bench = 1'b0;
+      fall = $realtime;
+      #(bulk ? 30000 : 5000);
+      check("one flip at the next crossing", flip_at.size() == base + 1 &&
+            flips_since(base, fall, fall + 5.0) == 1);
+    end
+    range_sel = 1'b0;
+    pol_bench = 1'b1;
+    end_case();
+  endtask
+
   // ---- run -----------------------------------------------------------------------------
   realtime model_end;
 
@@ -558,7 +610,7 @@ module logic_tb;
     end else begin
       planned   = '{"x_init", "mems_normal", "en_drop", "vddl_drop", "blank_dip",
                     "post_blank_dip", "chatter", "pol_range_change", "restart_rest",
-                    "restart_armed"};
+                    "restart_armed", "late_fall_mems", "late_fall_bulk", "late_fall_edge"};
       model_end = 700.0e3;
     end
 
@@ -581,6 +633,9 @@ module logic_tb;
       case_pol_range_change();
       case_restart_rest();
       case_restart_armed();
+      case_late_fall("late_fall_mems", 1'b0, 8000.0, 14, 130.0);
+      case_late_fall("late_fall_bulk", 1'b1, 16000.0, 14, 130.0);
+      case_late_fall("late_fall_edge", 1'b0, 9495.0, 11, 1.0);
     end
     report();
   end
@@ -589,7 +644,7 @@ module logic_tb;
   // Simulated time, so a hung case ends the run with its count.
   initial begin
     #1;
-    #(bulk_run ? 12.0e6 : 1.2e6);
+    #(bulk_run ? 12.0e6 : 3.5e6);
     $display("watchdog at %.3f us", $realtime / 1000.0);
     report();
   end

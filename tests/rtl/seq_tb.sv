@@ -85,6 +85,16 @@ module seq_tb;
     cond = 1'b1; #20000 cond = 1'b0; #6000;
     check("runt: then one flip", flips == 1 && order[23:0] == "p0n" && overlaps == 0);
 
+    // COND low 300 ns before the arming edge: IDLE with the gate closed, no flip
+    clear; @(posedge clk); #100 cond = 1'b1; #9100 cond = 1'b0; #3000;
+    check("late fall: disarmed", flips == 0 && dut.state == 4'd0 && !dut.u_icg.GATE);
+
+    // the same fall back high before that edge: blanking again, one flip at the crossing
+    clear; @(posedge clk); #100 cond = 1'b1; #9100 cond = 1'b0; #200 cond = 1'b1; #20000;
+    check("late dip: no flip yet", flips == 0 && dut.state == 4'd2);
+    cond = 1'b0; #6000;
+    check("late dip: one flip", flips == 1 && order[23:0] == "p0n" && overlaps == 0);
+
     // EN dropped mid-flip clears every output at once
     clear; cond = 1'b1; #20000 cond = 1'b0; #1300 en = 1'b0; #10;
     check("en drop", !(phi_p | phi_0 | phi_n | sr | flip));
