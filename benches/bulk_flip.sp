@@ -7,11 +7,11 @@ Bulk flip: whole circuit, two flips from near steady state
 .param vdd = 3.0
 .param vddl = 1.8
 
-* ---- piezo: conducting, crossings at 420 us and 2.92 ms -------------------------------------
-* The lead-in starts at about 8.7 uA, clear of COND's 3 uA rise, and long enough for the
-* 32-clock blanking to end with COND still high.
+* ---- piezo: conducting, crossings at 260 us and 2.76 ms -------------------------------------
+* The lead-in starts at about 5.7 uA, clear of COND's 3.5 uA rise at every corner, and long
+* enough for the 32-clock blanking to end with COND still high.
 .param vct = {0.4975 * vdd}
-ip   vn vp dc 0 sin(0 17.7u 200 0 0 149.76)
+ip   vn vp dc 0 sin(0 17.7u 200 0 0 161.28)
 cp   vp vn 4.7n
 rp   vp vn 10meg
 
@@ -48,7 +48,7 @@ save v(vp) v(vn) v(vs) v(ctx) v(vddl) v(cond_l) v(xafe.cta) v(xafe.xcore.g1) v(x
 + v(xafe.xcore.xd1_gi) v(xafe.xcore.xd1_x) v(xafe.xcore.xd1_bt) v(xafe.xcore.xd1_bb) v(xafe.xcore.xd1_inb) v(xafe.xcore.xd1_on) v(xafe.xcore.xd1_offd)
 + v(xafe.xcore.xd5_gi) v(xafe.xcore.xd5_x) v(xafe.xcore.xd5_bt) v(xafe.xcore.xd5_bb) v(xafe.xcore.xd5_inb) v(xafe.xcore.xd5_on) v(xafe.xcore.xd5_offd)
 + v(xafe.xcore.xdr_gi) v(xafe.xcore.xdr_x) v(xafe.xcore.xdr_bt) v(xafe.xcore.xdr_bb) v(xafe.xcore.xdr_inb) v(xafe.xcore.xdr_on) v(xafe.xcore.xdr_offd)
-tran 5n 2.95m 1u 50n
+tran 5n 2.8m 1u 50n
 
 * flip record for the measurement
 let g1 = v(xafe.xcore.g1)
@@ -62,11 +62,11 @@ set wr_vecnames
 wrdata bulk_flip.txt vp vn cta g1 g2 g3 g4 g5 vs
 
 * self-checks: conducting before the first crossing, bias alive throughout
-meas tran cond_pre max v(cond_l) from=5u to=420u
+meas tran cond_pre max v(cond_l) from=5u to=260u
 meas tran vddl_pre find v(vddl) at=50u
 let cond_rose = cond_pre gt vddl_pre/2
 echo cond_rose = $&cond_rose
-meas tran ib_min min i(v.xafe.vprobe_ibok) from=5u to=2.95m
+meas tran ib_min min i(v.xafe.vprobe_ibok) from=5u to=2.8m
 let ibias_min_na = 1e9 * ib_min
 echo ibias_min_na = $&ibias_min_na
 

@@ -15,8 +15,8 @@ Phase gap: whole circuit, one flip per polarity per range
 
 * ---- one case: piezo, rails, C_T, the analog front end and the sequencer's buffers -------------
 * Conduction starts tlead before the crossing, with I_P heading for zero. In bulk the
-* lead-in starts at about 8.7 uA, clear of COND's 3 uA rise, and long enough for the 32-clock
-* blanking to end with COND still high. C_T starts at its lossless resting level (V_S/3 MEMS,
+* lead-in starts at about 5.7 uA, clear of COND's 3.5 uA rise at every corner, and long enough
+* for the 32-clock blanking to end with COND still high. C_T starts at its lossless resting level (V_S/3 MEMS,
 * about V_S/2 bulk).
 .subckt gapcase clk en range cond_l pol_l vddl_ok restart
 +               phi_p_r phi_0_r phi_n_r sr_r flip_r  bulk=0 pol=1 tlead=25u
@@ -48,8 +48,8 @@ xbuf_f flip_r  0 0 vddl vddl flip_l  sky130_fd_sc_hd__buf_2
 
 * ---- cases ----------------------------------------------------------------------------------
 xmems clk en range_mems cond_mems pol_mems ok_mems rs_mems pp_mems p0_mems pn_mems sr_mems fl_mems gapcase bulk=0 pol=1 tlead=25u
-xbp   clk en range_bp cond_bp pol_bp ok_bp rs_bp pp_bp p0_bp pn_bp sr_bp fl_bp gapcase bulk=1 pol=1 tlead=420u
-xbn   clk en range_bn cond_bn pol_bn ok_bn rs_bn pp_bn p0_bn pn_bn sr_bn fl_bn gapcase bulk=1 pol=0 tlead=420u
+xbp   clk en range_bp cond_bp pol_bp ok_bp rs_bp pp_bp p0_bp pn_bp sr_bp fl_bp gapcase bulk=1 pol=1 tlead=260u
+xbn   clk en range_bn cond_bn pol_bn ok_bn rs_bn pp_bn p0_bn pn_bn sr_bn fl_bn gapcase bulk=1 pol=0 tlead=260u
 
 .ic v(xmems.vs)={vdd} v(xmems.vp)={vdd+0.05} v(xmems.vn)=0 v(xmems.xafe.cta)={vdd/3} v(xmems.ctx)=0
 .ic v(xbp.vs)={vdd} v(xbp.vp)={vdd+0.05} v(xbp.vn)=0 v(xbp.xafe.cta)={vdd/2} v(xbp.ctx)={vdd/2}
@@ -100,16 +100,16 @@ save v(cond_mems) v(cond_bp) v(cond_bn) v(vddl_b) v(xmems.flip_l) v(xbp.flip_l) 
 + v(xbn.xafe.xcore.g3) v(xbn.xafe.xcore.g4) v(xbn.xafe.xcore.g5)
 
 * MEMS crossings fall every 50 us from 25 us, and each bulk flip ends by about 30 us after
-* its crossing at 420 us. The record stops 10 us or more after the last bulk flip and
-* before the MEMS crossing at 475 us.
-tran 5n 460u 1u 25n
+* its crossing at 260 us. The record stops 10 us or more after the last bulk flip and
+* before the MEMS crossing at 325 us.
+tran 5n 300u 1u 25n
 
 * ---- one table a case -----------------------------------------------------------------------
 * COND must have been high before the first crossing and FLIP must rise as often as there
 * are crossings, or the table is withheld and the measurement fails on it.
 set cases  = ( mems bp   bn   )
-set checks = ( 25u  420u 420u )
-set counts = ( 9    1    1    )
+set checks = ( 25u  260u 260u )
+set counts = ( 6    1    1    )
 foreach k 1 2 3
   set c = $cases[$k]
   meas tran cond_pre max v(cond_{$c}) from=5u to=$checks[$k]

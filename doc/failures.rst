@@ -571,3 +571,39 @@ set; the others are ``signoff sim`` runs of the committed command benches.
 :Fix: The wide sweep runs from ``signoff/sweep/sshc_sweep.toml``, which includes the project's
       configuration with every time-out four times as long, and the three corners run together.
 :Run: ``make -j3 seq-sweep`` in ``build/sweep/wide``.
+
+11. Review repairs
+==================
+
+11.1 ZC draw while conducting (attempt 1, not kept)
+---------------------------------------------------
+
+:Symptom: The ``control`` bench gave 1.129 uA at tt against its 1 uA row: 0.589 uA from V_S,
+          0.034 uA from VDDL and 0.506 uA taken by the ZC from VR. A DC run at 18.8 uA showed
+          the ZC drawing 796 nA from VR and 73 nA from V_S.
+:Cause: The COND comparator sinks the smaller of 64 times the sense current and its threshold
+        sink of 52 to 56 I_b, so it takes about 0.6 uA from VR as soon as SPASS carries about
+        2 uA.
+:Fix: Attempt 1 cut the sense copy MPDC from 16 units to one (W 0.84, L 1) and the threshold
+      sinks to quarter-current units (W 1, L 16). It met ``control`` (0.762 uA), ``zc_loop``
+      (69.8 deg worst) and ``mems_flip`` at tt, but over 20 seeds of ``zc_trip`` at ss_2v0_0c
+      COND fell after the current reversed in 16 samples, the rise delay reached 8.6 us and one
+      sample never raised COND, because one small copy unit matches far worse than sixteen. It
+      was not kept.
+:Run: ``signoff sim signoff/sshc.toml control --corner tt_3v0_27c``; ``zc_trip`` with
+      ``--samples 20`` at ss_2v0_0c; hand decks in ``build/zc/hand``.
+
+11.2 Loop gain of the ZC measured low
+-------------------------------------
+
+:Symptom: ``zc_loop`` printed 180 deg for cases with no crossover, and the gain of the heavy-current
+          cases was 12 to 14 dB below a hand estimate.
+:Cause: The loop was broken at the ZC's VR pin, which also carries MPD's source, the reference of
+        SPASS's gate mirror. The injected signal moved that reference with VR.
+:Fix: The loop is broken between the ZC's output and SPASS's gate, with MPD on the real VR, and
+      measured with two injections (voltage and current). A case with no crossover prints its
+      largest loop gain and is left out of ``pm_deg``; the bench prints a failing margin when no
+      case crosses. With the honest break the heavy-current cases never reach 0 dB (largest gain
+      -1.9 to -2.8 dB), and the 1 uA cases give 91.5, 105.1 and 82.6 deg at tt, ss and ff.
+:Run: ``signoff sim signoff/sshc.toml zc_loop`` at each corner; a hand deck with a known loop
+      in ``build/zc/probe``.
