@@ -58,18 +58,18 @@ xvddl clk en_vddl vddl_vddl 0        cond_vddl pol_vddl ok_vddl rs_vddl
 .ic v(xrest.vs)={vdd} v(xrest.vp)=0 v(xrest.vn)=2.99 v(xrest.xafe.cta)=0 v(xrest.ctx)=0
 .ic v(xen.vs)={vdd} v(xen.vp)={vdd+0.05} v(xen.vn)=0 v(xen.xafe.cta)=0 v(xen.ctx)=0
 .ic v(xvddl.vs)={vdd} v(xvddl.vp)={vdd+0.05} v(xvddl.vn)=0 v(xvddl.xafe.cta)=0 v(xvddl.ctx)=0
-.nodeset v(ok_rest)={vddl} v(ok_en)={vddl}
 
 * ---- clock, logic rails and enables -------------------------------------------------------------
 vclk      clk_s 0 pulse(0 {vddl} 100n 2n 2n 248n 500n)
 rclk      clk_s clk 50
-vvddl_r   vddl_rest 0 {vddl}
+* VDDL ramps up from 0 V in every case, and VDDL-good has no nodeset
+vvddl_r   vddl_rest 0 pwl(0 0 1.5u {vddl})
 ven_r     en_rest_s 0 pwl(0 0 2u 0 2.002u {vddl})
 ren_r     en_rest_s en_rest 50
 ven_base  en_base 0 pwl(0 0 2u 0 2.002u {vddl})
 ben_e     en_en_s 0 v = v(en_base) - {vddl}*v(enpulse_en)
 ren_e     en_en_s en_en 50
-bvddl_e   vddl_en 0 v = {vddl} - {0.85*vddl}*v(dip_en)
+bvddl_e   vddl_en 0 v = v(vddl_rest) - {0.85*vddl}*v(dip_en)
 vramp     vddl_ramp 0 pwl(0 0 10u {vddl})
 bvddl_v   vddl_vddl 0 v = v(vddl_ramp) - {0.85*vddl}*v(dip_vddl)
 ren_v     vddl_ramp en_vddl 50
@@ -141,7 +141,7 @@ adv_o    [d_d0p d_dnp] d_dip_vddl ev_or
 aev_out  [d_cut d_enp d_dip_en d_dip_vddl] [cut_rest enpulse_en dip_en dip_vddl] ev_dac
 .model ev_dac dac_bridge out_low=0 out_high=1 t_rise=100n t_fall=100n
 
-.option reltol=1e-4
+.option reltol=1e-4 klu
 .control
 set num_threads=1
 save v(cut_rest) v(enpulse_en) v(dip_en) v(dip_vddl) v(rs_rest)
@@ -153,7 +153,7 @@ save v(cut_rest) v(enpulse_en) v(dip_en) v(dip_vddl) v(rs_rest)
 + v(xrest.xafe.xcore.g1) v(xrest.xafe.xcore.g2) v(xrest.xafe.xcore.g3) v(xrest.xafe.xcore.g4) v(xrest.xafe.xcore.g5)
 + v(xen.xafe.xcore.g1) v(xen.xafe.xcore.g2) v(xen.xafe.xcore.g3) v(xen.xafe.xcore.g4) v(xen.xafe.xcore.g5)
 + v(xvddl.xafe.xcore.g1) v(xvddl.xafe.xcore.g2) v(xvddl.xafe.xcore.g3) v(xvddl.xafe.xcore.g4) v(xvddl.xafe.xcore.g5)
-tran 5n 640u 1u 10n
+tran 5n 640u 1u 25n
 
 let n = length(time)
 let late = time[1,n-1]

@@ -36,12 +36,12 @@ xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_o
 
 .ic v(vs)={vdd} v(vp)={vdd+0.05} v(vn)=0 v(ctx)=0 v(xafe.cta)=0
 
-.option reltol=1e-4
+.option reltol=1e-4 klu
 .control
 set num_threads=1
 save v(vddl) v(vddl_ok) v(flip_l) v(cond_l) v(vp) v(vn) v(vs) v(xafe.cta) v(xafe.okh)
 + v(xafe.xcore.g1) v(xafe.xcore.g2) v(xafe.xcore.g3) v(xafe.xcore.g4) v(xafe.xcore.g5)
-tran 5n 1.25m 1u 10n
+tran 5n 1.25m 1u 25n
 
 let n = length(time)
 let late = time[1,n-1]

@@ -17,6 +17,7 @@ vsb    vsb    0  {vdd}
 vl     vlsrc  0  pwl(0 0  0.2m 0  2.2m {vddl+0.1}  2.7m {vddl+0.1}  4.7m 0)
 rl     vlsrc  vddl  100
 cl     vddl   0  10p
+vlnom  vlnom  0  {vddl}
 
 * ---- bias block stand-in: 10 nA from a PMOS mirror on V_S ----------
 ibs    pbias  0   10n
@@ -51,7 +52,7 @@ xc5    0 c5 0 vs2 okh2 0 sshc_lsup
 xcd    okh2 okl2 0 0 sshc_lsdn
 
 bn     okn    0  v = v(okh)/{vdd}
-.save vddl okh okn okh2 vs2 u1 c1 i(vmv) i(vml) i(vib)
+.save vddl vlnom okh okn okh2 vs2 u1 c1 i(vmv) i(vml) i(vib)
 
 .control
 set num_threads=1
@@ -81,6 +82,9 @@ let i_good_na = 1e9 * (ivs_good + ivl_good + ib_in)
 let i_low_na = 1e9 * (ivs_low + ib_in)
 if vth_rise_v > 0
   echo vth_rise_v = $&vth_rise_v
+  meas tran vddl_nom_v find v(vlnom) at=1m
+  let margin_mv = 1000 * (vddl_nom_v - vth_rise_v)
+  echo margin_mv = $&margin_mv
 end
 if vth_fall_v > 0
   echo vth_fall_v = $&vth_fall_v

@@ -607,3 +607,73 @@ set; the others are ``signoff sim`` runs of the committed command benches.
       -1.9 to -2.8 dB), and the 1 uA cases give 91.5, 105.1 and 82.6 deg at tt, ss and ff.
 :Run: ``signoff sim signoff/sshc.toml zc_loop`` at each corner; a hand deck with a known loop
       in ``build/zc/probe``.
+
+11.3 Trigger armed with COND already low
+----------------------------------------
+
+:Symptom: In the logic bench's new cases, COND falls from 980 to 70 ns before the arming edge left
+          the state ARMED with COND low, in MEMS and in bulk. The next conduction's rise was
+          ignored, its onset dip flipped 1.5 us into the conduction, and the real crossing gave
+          no flip (48 failed checks; ``make seq-check`` failed 3 of 14). The old kit-cell netlist
+          did the same in the new late records of the sweep at tt (falls 387 and 397 ps from the
+          gated clock's edge 19).
+:Cause: The arming decision read ``cond2``, COND as sampled two clocks earlier, and the fall flop
+        ``ev_fall`` is held in reset until ``armed_r`` rises. A fall in the last two clocks of
+        blanking was seen by neither.
+:Fix: A second fall flop, ``ev_late``, opened by the flop ``watch_r`` from three clocks before the
+      end of blanking until the state leaves ARMED, catches the fall and wakes the clock gate
+      without raising FLIP. ARMED then flips only if the trigger is set and otherwise returns to
+      IDLE, clearing the start synchroniser on the way. The logic bench steps the fall every
+      130 ns from 1500 ns before arming to 190 ns after, and every 1 ns around the edge; the
+      kit-cell sweep puts a fall 5 ps either side of the arming edge. Both pass at every corner.
+:Run: ``make logic-check`` and ``make seq-check`` on the old and new RTL; ``seq_sweep`` by
+      ``signoff sim`` at each corner; the old netlist by hand in ``build/logic/old_late``.
+
+11.4 VDDL-good rising threshold close to the logic rail
+-------------------------------------------------------
+
+:Symptom: At ss_2v0_0c the detector rose at 1.454 to 1.536 V over 20 seeds against VDDL = 1.6 V.
+          The flip benches set VDDL_OK high by ``.nodeset``, so a sample whose threshold lay above
+          1.6 V would still have flipped in simulation.
+:Cause: The threshold stack used a high-threshold PMOS (MPA, pfet_01v8_hvt, one unit).
+:Fix: MPA is a standard pfet_01v8 of four units: the rising threshold is 1.228 V (tt), 1.344 V
+      (ss) and 1.075 V (ff), 1.298 to 1.378 V over the 20 seeds at ss (margin 222 to 302 mV), and
+      the falling threshold 1.142, 1.248 and 0.996 V. Two kit flops (dfxtp_1) kept their state
+      through a 20 us VDDL dip to 0.4 V at ss 0 C and ff 70 C. Sizing MNA, MNB and MNH up as well
+      moved the falling threshold at ff to 0.93 V and was not kept. Every flip bench now starts
+      with VDDL ramping from 0 V and no nodeset on VDDL_OK.
+:Run: ``vddlok`` by ``signoff sim`` at each corner and with ``--samples 20`` at ss_2v0_0c; the
+      flop hold check by hand in ``build/vddl/flop``.
+
+11.5 Fast reset path on VDDL loss
+---------------------------------
+
+:Symptom: OKH fell about 12 us after VDDL was lost, and the up-shifters held their phase levels
+          meanwhile. The first fast path tripped only near 0.4 V instead of 1.15 V, and a 5 V
+          cascode moved the trip to 0.6 to 0.8 V.
+:Cause: The detector runs on nanoamps. In the fast path the reference node VG (2.5 nA) was pulled
+        down with VDDL through MNF's gate capacitance, and the 5 V cascode's threshold rises to
+        about 1 V with its source near 1.1 V.
+:Fix: A common-gate comparator with its source on VDDL (MNF) against a replica of the threshold
+      stack pulls node C up through MPF, so OKH falls through the detector's own inverters and
+      the drawn core is unchanged. VG holds about 200 fF (MCG) and the cascode is a native
+      nfet_05v0_nvt. With VDDL falling in 1 us during phi_p and SR, the last switch opens
+      0.089 us (tt) and 0.097 us (ff) after VDDL crosses the falling threshold; a 10 us fall gives
+      0.38 us. A 100 us fall gives 1.41 us, over the 1 us aim, because the path needs about 25 mV
+      of overdrive; it is listed in ``signoff/pending``. The path adds about 2.8 nA while VDDL is
+      good (quiescent 0.411 uA at tt).
+:Run: ``fast_reset`` by ``signoff sim`` at tt and ff; hand copies in ``build/vddl/fr_hand`` and
+      ``build/vddl/fr_slow``; ``quiescent`` at tt.
+
+11.6 ``restart_long`` crawling on the extracted core
+----------------------------------------------------
+
+:Symptom: ``restart_long`` was stopped after 27 min at 74 us of its 640 us record.
+:Cause: It and ``restart_ramp`` were the whole-circuit decks left without ``.option klu``. The same
+        deck stopped at 60 us failed without KLU with "Timestep too small" at 5.35 us, and ran the
+        60 us in 149 s with it.
+:Fix: KLU and a 25 ns maximum step in both decks (their figures are counts and overlaps, not edge
+      times), VDDL ramping from 0 V and no nodeset on VDDL_OK. Both now finish at tt and ff
+      (``make restart-long``, results in the design review's section 2), ``restart_long`` in about
+      27 min a corner.
+:Run: ``make restart-long`` in ``build/vddl/rlong``; hand decks in ``build/vddl/rl_hand``.

@@ -29,12 +29,12 @@ C {lab_pin.sym} 580 -400 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 620 -430 0 0 {name=l15 lab=VS}
 C {lab_pin.sym} 620 -400 0 0 {name=l16 lab=VS}
 T {reference current 2.5 nA into C} 640 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -400 0 0 {name=MPA W=0.84 L=5 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MPA W=0.84 L=5 nf=1 mult=4}
 C {lab_pin.sym} 920 -370 0 0 {name=l17 lab=A}
 C {lab_pin.sym} 880 -400 0 0 {name=l18 lab=A}
 C {lab_pin.sym} 920 -430 0 0 {name=l19 lab=VDDL}
 C {lab_pin.sym} 920 -400 0 0 {name=l20 lab=VDDL}
-T {threshold = V_SG(hvt) + V_GS at about 2.5 nA, large for matching} 940 -420 0 0 0.2 0.2 {}
+T {threshold = V_SG + V_GS: standard Vt and four units keep it well under 1.6 V at ss} 940 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MNA W=0.84 L=5 nf=1 mult=1}
 C {lab_pin.sym} 920 -230 0 0 {name=l21 lab=A}
 C {lab_pin.sym} 880 -200 0 0 {name=l22 lab=A}
@@ -127,3 +127,57 @@ C {capa.sym} 1000 300 0 0 {name=CWO value=20f m=1}
 C {lab_pin.sym} 1000 270 0 0 {name=l79 lab=OKH}
 C {lab_pin.sym} 1000 330 0 0 {name=l80 lab=GND}
 T {wire-load estimate, OKH runs to every channel} 1020 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=MPG W=2 L=8 nf=1 mult=1}
+C {lab_pin.sym} 20 630 0 0 {name=l81 lab=VG}
+C {lab_pin.sym} -20 600 0 0 {name=l82 lab=PB}
+C {lab_pin.sym} 20 570 0 0 {name=l83 lab=VS}
+C {lab_pin.sym} 20 600 0 0 {name=l84 lab=VS}
+T {2.5 nA into the fast path's reference} 40 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 700 0 0 {name=MNR W=2 L=1 nf=1 mult=1}
+C {lab_pin.sym} 320 670 0 0 {name=l85 lab=VG}
+C {lab_pin.sym} 280 700 0 0 {name=l86 lab=VG}
+C {lab_pin.sym} 320 730 0 0 {name=l87 lab=R}
+C {lab_pin.sym} 320 700 0 0 {name=l88 lab=GND}
+T {replica of MNF, lvt for headroom at V_S = 2.0 V} 340 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MPE W=0.84 L=5 nf=1 mult=4}
+C {lab_pin.sym} 620 670 0 0 {name=l89 lab=R}
+C {lab_pin.sym} 580 700 0 0 {name=l90 lab=Q}
+C {lab_pin.sym} 620 730 0 0 {name=l91 lab=Q}
+C {lab_pin.sym} 620 700 0 0 {name=l92 lab=R}
+T {as MPA, own well on R} 640 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MNE W=0.84 L=5 nf=1 mult=2}
+C {lab_pin.sym} 920 670 0 0 {name=l93 lab=Q}
+C {lab_pin.sym} 880 700 0 0 {name=l94 lab=Q}
+C {lab_pin.sym} 920 730 0 0 {name=l95 lab=GND}
+C {lab_pin.sym} 920 700 0 0 {name=l96 lab=GND}
+T {twice MNA: R sits about 50 mV under the rising threshold} 940 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 700 0 0 {name=MNF W=2 L=1 nf=1 mult=1}
+C {lab_pin.sym} 1220 670 0 0 {name=l97 lab=FS}
+C {lab_pin.sym} 1180 700 0 0 {name=l98 lab=VG}
+C {lab_pin.sym} 1220 730 0 0 {name=l99 lab=VDDL}
+C {lab_pin.sym} 1220 700 0 0 {name=l100 lab=GND}
+T {common gate: VDDL under R sinks FG's charge into VDDL} 1240 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1200 500 0 0 {name=MNK W=1 L=1 nf=1 mult=1}
+C {lab_pin.sym} 1220 470 0 0 {name=l101 lab=FG}
+C {lab_pin.sym} 1180 500 0 0 {name=l102 lab=VG}
+C {lab_pin.sym} 1220 530 0 0 {name=l103 lab=FS}
+C {lab_pin.sym} 1220 500 0 0 {name=l104 lab=GND}
+T {native cascode: conducts with VDDL a little under R, keeps V_S off MNF} 1240 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 500 0 0 {name=MPU W=2 L=8 nf=1 mult=2}
+C {lab_pin.sym} 1520 530 0 0 {name=l105 lab=FG}
+C {lab_pin.sym} 1480 500 0 0 {name=l106 lab=PB}
+C {lab_pin.sym} 1520 470 0 0 {name=l107 lab=VS}
+C {lab_pin.sym} 1520 500 0 0 {name=l108 lab=VS}
+T {5 nA: twice the reference, so MNF trips under R} 1540 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 500 0 0 {name=MPF W=1 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 1820 530 0 0 {name=l109 lab=C}
+C {lab_pin.sym} 1780 500 0 0 {name=l110 lab=FG}
+C {lab_pin.sym} 1820 470 0 0 {name=l111 lab=VS}
+C {lab_pin.sym} 1820 500 0 0 {name=l112 lab=VS}
+T {fast reset: lifts C over MNB and MNH} 1840 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=MCG W=5 L=5 nf=1 mult=1}
+C {lab_pin.sym} 320 870 0 0 {name=l113 lab=GND}
+C {lab_pin.sym} 280 900 0 0 {name=l114 lab=VG}
+C {lab_pin.sym} 320 930 0 0 {name=l115 lab=GND}
+C {lab_pin.sym} 320 900 0 0 {name=l116 lab=GND}
+T {about 200 fF: holds VG while MNF's gate follows VDDL down} 340 880 0 0 0.2 0.2 {}
