@@ -34,7 +34,7 @@ xafe vp vn vs 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vddl_o
 * VDDL ramps up from 0 V and VDDL-good has no nodeset, so the detector must rise by itself.
 .ic v(vs)={vdd} v(vp)={vdd+0.05} v(vn)=0 v(ctx)=0 v(xafe.cta)=0
 
-.option reltol=1e-4 klu
+.option klu
 .control
 set num_threads=1
 save v(vp) v(vn) v(vs) v(xafe.cta) v(xafe.xcore.g1) v(xafe.xcore.g2) v(xafe.xcore.g3)

@@ -677,3 +677,22 @@ set; the others are ``signoff sim`` runs of the committed command benches.
       (``make restart-long``, results in the design review's section 2), ``restart_long`` in about
       27 min a corner.
 :Run: ``make restart-long`` in ``build/vddl/rlong``; hand decks in ``build/vddl/rl_hand``.
+
+11.7 Whole-circuit run time
+---------------------------
+
+:Symptom: A clean-clone CI run took 377 CPU-min (62 min on 8 cores). One ``mems_flip`` took about
+          6 min, ``gap`` 26 min a corner, ``bulk_flip`` 14 and ``quiescent`` 14.
+:Cause: The decks ran with ngspice's default sparse solver and a 10 ns maximum step, and
+        ``mems_flip`` kept the tight ``reltol=1e-4`` that the kit-cell sequencer once needed,
+        though it now runs the RTL through d_cosim. ``gap`` and ``bulk_flip`` started 420 us
+        before their bulk crossing. Between flips a record is set by the clock's edges (about 20
+        time points an edge), not by the maximum step.
+:Fix: KLU in every whole-circuit deck, a 25 ns maximum step where no edge time is read between
+      flips, ``mems_flip`` at the default tolerance (fe 0.332152, 0.344485 and 0.319878 against
+      0.332171, 0.344493 and 0.319889 at tt, ss and ff), and the bulk lead-in at 260 us (about
+      5.7 uA). ``mems_flip`` takes 1.5 to 2.3 min, ``gap`` about 13 min, ``bulk_flip`` 7 and
+      ``quiescent`` 9 on a shared machine, with the same figures to four digits. The kit-cell
+      decks (``quiescent``, ``seq_sweep``) keep ``reltol=1e-4 trtol=1``.
+:Run: ``signoff sim`` of each bench at one corner before and after; hand copies of the ss deck
+      with the committed cells in ``build/lead/exp_ss`` and ``build/lead/exp_ff``.
