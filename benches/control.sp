@@ -35,7 +35,7 @@ xafe vp vn vs_ip 0 vddl ctx phi_p_l phi_0_l phi_n_l sr_l flip_l cond_l pol_l vdd
 * VDDL ramps up from 0 V and VDDL-good has no nodeset, so the detector must rise by itself.
 .ic v(vs)={vdd} v(vp)={vdd+0.05} v(vn)=0 v(ctx)=0 v(xafe.cta)=0
 
-.option reltol=1e-4 klu
+.option klu
 .control
 set num_threads=1
 save v(vs) v(cond_l) v(flip_l) v(vddl) i(vmvs) i(vvddl) i(v.xafe.vprobe_pass) i(v.xafe.vprobe_zcvr)

@@ -66,7 +66,7 @@ cfl    fl 0 5f
 vhalf  half_n 0 {half}
 
 * Kit-cell flops settle wrong at looser tolerances.
-.option reltol=1e-4 trtol=1
+.option reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1

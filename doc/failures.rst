@@ -575,8 +575,8 @@ set; the others are ``signoff sim`` runs of the committed command benches.
 11. Review repairs
 ==================
 
-11.1 ZC draw while conducting (attempt 1, not kept)
----------------------------------------------------
+11.1 ZC draw while conducting (attempt 1 not kept, attempt 2 kept)
+------------------------------------------------------------------
 
 :Symptom: The ``control`` bench gave 1.129 uA at tt against its 1 uA row: 0.589 uA from V_S,
           0.034 uA from VDDL and 0.506 uA taken by the ZC from VR. A DC run at 18.8 uA showed
@@ -589,9 +589,20 @@ set; the others are ``signoff sim`` runs of the committed command benches.
       (69.8 deg worst) and ``mems_flip`` at tt, but over 20 seeds of ``zc_trip`` at ss_2v0_0c
       COND fell after the current reversed in 16 samples, the rise delay reached 8.6 us and one
       sample never raised COND, because one small copy unit matches far worse than sixteen. It
-      was not kept.
+      was not kept. Attempt 2 keeps MPDC's gate area and makes it 16 exact copies of MPD (W 0.42,
+      L 2), so it carries 16 I_d, with the fall sink MNTH at 19 I_b and MNH at 2 units. A stack
+      of PMOS copies in series carried far less than its share, and a sink scaled with the copy
+      (13 I_b) put COND's fall at 0.15 uA, because the ramp threshold seen from the piezo
+      includes the ZC's own draw. Attempt 2 gives ``control`` 0.841 uA at tt (ZC from VR
+      0.217 uA), thresholds of 3.37/1.45 uA (tt), 2.93/0.76 uA (ss) and 3.88/2.15 uA (ff), a rise
+      delay of 1.35 us at worst over 20 seeds at ss and 1.07 us at ff (the earlier ZC reached
+      2.13 us at ff), ``zc_loop`` 72.0, 79.6 and 67.3 deg, a drop of 77 to 86 mV and ``mems_flip``
+      0.332, 0.344 and 0.319. It is kept. The ZC's mean draw over a conducting half cycle is still
+      267 to 599 nA against its 200 nA budget, mostly MPB's and MPD's current, and stands in
+      ``signoff/pending``.
 :Run: ``signoff sim signoff/sshc.toml control --corner tt_3v0_27c``; ``zc_trip`` with
-      ``--samples 20`` at ss_2v0_0c; hand decks in ``build/zc/hand``.
+      ``--samples 20`` at ss_2v0_0c and ff_3v6_70c; hand decks in ``build/zc/hand`` and
+      ``build/zc2``.
 
 11.2 Loop gain of the ZC measured low
 -------------------------------------
@@ -696,3 +707,18 @@ set; the others are ``signoff sim`` runs of the committed command benches.
       decks (``quiescent``, ``seq_sweep``) keep ``reltol=1e-4 trtol=1``.
 :Run: ``signoff sim`` of each bench at one corner before and after; hand copies of the ss deck
       with the committed cells in ``build/lead/exp_ss`` and ``build/lead/exp_ff``.
+
+11.8 ZC falling after the reversal in mismatch at ss
+----------------------------------------------------
+
+:Symptom: Over 20 seeds of ``zc_trip`` at ss_2v0_0c COND fell after the piezo current had reversed
+          in 15 samples (16 before attempt 2 of 11.1), with I_P from -1.23 to +0.91 uA at the
+          fall. In seed 16 the ramp COND was already high at zero ramp current and stayed high
+          after the ramp returned to zero; at ff the same seed fell 0.8 us after zero.
+:Cause: The input offset of the sample, not the comparator's ratio: the ZC before and after
+        attempt 2 fail alike. At ss the nominal fall already comes at -0.2 uA.
+:Fix: Open. SPASS's regulated drop keeps the reverse current small, and every whole-circuit
+      mismatch sample flips in order, but the design review's R4 asks for a fall on the forward
+      side in every sample. The item stands in ``signoff/pending``.
+:Run: ``zc_trip`` with ``--samples 20`` at ss_2v0_0c and ff_3v6_70c; probe deck in
+      ``build/zc2/probe16``.

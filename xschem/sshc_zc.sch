@@ -74,24 +74,24 @@ C {lab_pin.sym} 1620 270 0 0 {name=l42 lab=SPG}
 C {lab_pin.sym} 1580 240 0 0 {name=l43 lab=SPG}
 C {lab_pin.sym} 1620 240 0 0 {name=l44 lab=VMAX}
 T {SPASS mirror diode, I_d = 2 I_sense - I_src; L = 2 keeps the 1 uA loop gain under 17 dB} 1640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 240 0 0 {name=MPDC W=0.84 L=1 nf=1 mult=16}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 240 0 0 {name=MPDC W=0.42 L=2 nf=1 mult=16}
 C {lab_pin.sym} 2020 210 0 0 {name=l45 lab=VR}
 C {lab_pin.sym} 2020 270 0 0 {name=l46 lab=C}
 C {lab_pin.sym} 1980 240 0 0 {name=l47 lab=SPG}
 C {lab_pin.sym} 2020 240 0 0 {name=l48 lab=VMAX}
-T {64 I_d into C at the gate area of 16 MPD: COND trips at a SPASS current of 1-3 uA, not 5-10 uA, so it rises in bulk at 3.6 V} 2040 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=MNTH W=1 L=4 nf=1 mult=52}
+T {16 exact copies of MPD, 16 I_d into C: the old gate area at a quarter of the current. A PMOS ratio drifts with L, so the copy keeps L = 2} 2040 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=MNTH W=1 L=4 nf=1 mult=19}
 C {lab_pin.sym} 20 450 0 0 {name=l49 lab=T}
 C {lab_pin.sym} 20 510 0 0 {name=l50 lab=GND}
 C {lab_pin.sym} -20 480 0 0 {name=l51 lab=IB}
 C {lab_pin.sym} 20 480 0 0 {name=l52 lab=GND}
-T {fall at 52 I_b of sense current, 1.1-1.7 uA in SPASS: above the C_P discharge at zero I_P} 40 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 480 0 0 {name=MNH W=1 L=4 nf=1 mult=4}
+T {fall at 19 I_b against 16 I_d, 0.8-2.2 uA of VR current: above the C_P discharge at zero I_P. This sink is all the comparator draws while SPASS conducts} 40 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 480 0 0 {name=MNH W=1 L=4 nf=1 mult=2}
 C {lab_pin.sym} 420 450 0 0 {name=l53 lab=H}
 C {lab_pin.sym} 420 510 0 0 {name=l54 lab=GND}
 C {lab_pin.sym} 380 480 0 0 {name=l55 lab=IB}
 C {lab_pin.sym} 420 480 0 0 {name=l56 lab=GND}
-T {hysteresis: rise at 56 I_b, about 3 uA in SPASS} 440 520 0 0 0.2 0.2 {}
+T {hysteresis: rise at 21 I_b, 2.9-3.9 uA of VR current} 440 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 480 0 0 {name=MNHS W=1 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 820 450 0 0 {name=l57 lab=T}
 C {lab_pin.sym} 820 510 0 0 {name=l58 lab=H}
