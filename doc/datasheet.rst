@@ -97,7 +97,11 @@ so a board that carries the bulk capacitor on CTX still flips 100 pF. In the bul
 the piezo is 4.7 nF, and SR joins the external 470 nF to CTA from one clock before the first phase
 to the end of the last gap. With EN = 0 the sequencer is held in reset and the IP is an active
 full-bridge rectifier: the bridge and SPASS charge V_S with no flips. Reset is asserted by EN = 0 or
-by VDDL below its good level, and it forces every switch open at once.
+by VDDL below its good level, and it forces every switch open at once. The VDDL-good detector rises
+at 1.23 V (tt), 1.34 V (ss) and 1.08 V (ff) and falls at 1.14, 1.25 and 1.00 V (``vddlok``,
+schematic). The kit's flops hold their state well below the falling threshold. A fast path from
+VDDL opens every switch within 0.1 us of VDDL falling through the falling threshold in 1 us
+(``fast_reset``, tt and ff), 0.38 us when the fall takes 10 us and 1.41 us when it takes 100 us.
 
 The sequence timing is given in the following table, in periods of the 2 MHz clock.
 
@@ -134,8 +138,7 @@ A flip is armed only if COND is still high at the end of blanking, so a dip of C
 conduction is ignored. The armed COND fall raises FLIP at once, which holds SPASS off and masks COND
 through the flip. A COND fall in the last three clocks of blanking is caught as it happens, so the
 trigger is never left armed with COND low, and the next COND rise starts a new blanking. If no COND
-rise comes for about two vibration
-periods with EN = 1, the restart timer wakes one flip. This matters when V_S is at or above the
+rise comes for about two vibration periods with EN = 1, the restart timer wakes one flip. This matters when V_S is at or above the
 piezo's open-circuit amplitude (2.99 V), where a missed crossing would otherwise stop flipping.
 
 4. Operating range
@@ -435,8 +438,10 @@ compared clock by clock with the expected sequence: FLIP at the COND fall, phase
 phase widths, one-clock gaps, SR ahead of the first bulk phase and through the last gap, and every
 output low as FLIP falls. The cases are normal flips in both ranges and both polarities, COND dips
 inside and just after blanking, COND chattering while armed, POL and RANGE changing mid-flip, EN and
-VDDL_OK dropping mid-flip, restart wakes from rest and while armed, and a start with every input
-and flop unknown. The clean RTL fails none of its checks. The planted fault
+VDDL_OK dropping mid-flip, restart wakes from rest and while armed, a start with every input
+and flop unknown, and COND falls stepped every 130 ns over the last three clocks of blanking and
+every 1 ns around the arming edge, each followed by a conduction with an onset dip that must not
+flip. The clean RTL fails none of its checks. The planted fault
 ``blanking_not_restarted`` (a COND rise no longer restarts blanking) fails one.
 
 The reset test (``tests/rtl/reset_tb.sv``) runs eight sequencers in Icarus from unknown inputs and
@@ -451,7 +456,10 @@ ahead of CLK's edge at the pins, because of the delay from COND to GATE. Each st
 one flip in POL's order, one-clock phases and gaps, and no output moving outside the flip. No step
 failed, neither of the three at each edge and corner that CI runs (``seq_sweep``, sim) nor of the
 21 at each edge and corner of ``make -j3 seq-sweep`` (ten steps either side of each point, 71 to
-78 min a corner).
+78 min a corner, run before the late records were added). Two more records put a COND fall 5 ps
+either side of the gated clock's arming edge, followed by a new rise and an onset dip. Each must end
+in IDLE with the gate closed, or in one correct flip at the fall, and never flip at the dip. Both
+passed at every corner (``seq_sweep``, sim).
 
 The flow script (``flow/run_flow.tcl``) takes the RTL through the kit's stock OpenROAD flow for
 sky130hd (154 cells) in about 2 minutes. The figure script (``flow/flow_figures.tcl``) times the

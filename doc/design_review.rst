@@ -10,7 +10,8 @@ Hakos design review
 ===========
 
 The plan was read three times before design work: a first round (R1-R9), a second reading of the
-plan (C1-C4) and a review of the plan as changed by C1-C4 (D1-D5). Each finding is a failing case
+plan (C1-C4) and a review of the plan as changed by C1-C4 (D1-D5). The landed circuit was then read
+once more, leaf by leaf and bench by bench (E1-E8). Each finding is a failing case
 worked by hand. No limit was eased for any of them. The table below gives, for each finding, the
 fix taken, the test or run that covers it and its status in this repository. "Open" means the part
 or its run is not built yet, and the item stands in ``signoff/pending``. Faults found later, on the
@@ -158,6 +159,68 @@ drawn core and in the corner runs, are kept in the design failure notes.
      - minor
      - V_BMAX about 2.6 V.
      - ``mems_flip`` gate_max_v with a range change
+     - built; see section 2
+   * - E1
+     - ``zc_loop`` broke the loop at the ZC's VR pin, which also carries the reference of SPASS's
+       gate mirror, so the heavy-current gain read 12-14 dB low and a case with no crossover
+       printed 180 deg: the stability row could not fail.
+     - serious
+     - The loop is broken between the ZC's output and SPASS's gate with a two-injection probe;
+       each load prints its crossover and margin, or its largest gain.
+     - ``zc_loop`` (row ``zc_stability``)
+     - built; see section 2
+   * - E2
+     - Every whole-circuit bench set VDDL_OK high by ``.nodeset``, and the detector rose at
+       1.51-1.54 V at ss 0 C against VDDL = 1.6 V, so a sample that could never start passed.
+     - serious
+     - Flip benches start with VDDL ramping from 0 V and no nodeset; the rising threshold moves
+       down.
+     - every flip bench and the 40 mismatch samples; ``vddlok`` over 20 seeds at ss_2v0_0c
+       (project row ``vddlok_margin``)
+     - built; see section 2
+   * - E3
+     - While SPASS conducts the ZC drew about 0.9 uA from VR against its 200 nA budget, and
+       ``quiescent`` cuts I_P before it measures.
+     - serious
+     - The COND comparator's sense copy and sink are scaled down.
+     - ``control`` (project row ``control_current``); ``zc_trip``
+     - control row met; the ZC's draw still over its 200 nA budget (open)
+   * - E4
+     - OKH fell about 12 us after VDDL was lost, with the up-shifters holding their phases;
+       ``restart_long`` never finished on the extracted core.
+     - medium
+     - A fast path from VDDL pulls OKH low; ``restart_long`` with KLU.
+     - ``fast_reset`` (project row); ``make restart-long`` at tt and ff
+     - built; a 100 us VDDL fall opens the switches in 1.41 us (open)
+   * - E5
+     - The model's bulk flips were never compared with the transistors', though the bulk row is
+       judged on the model.
+     - medium
+     - ``model_agree`` also runs the model from ``bulk_flip``'s preset.
+     - ``model_agree.delta_bulk`` (project row at 0.01)
+     - built; see section 2
+   * - E6
+     - The locked ``cold_start`` row gave no reason for a deck without a V_S source, and the
+       sign-off refused it.
+     - lock fault
+     - The locked row carries its reason.
+     - ``cold_start`` judged by ``signoff run`` at every corner
+     - built
+   * - E7
+     - CI took 45-62 min (377 CPU-min) against its 30 min aim.
+     - medium
+     - KLU, longer maximum steps where no edge is read, default tolerance where the kit cells
+       are absent, shorter bulk lead-ins.
+     - the README's clean-clone CI time
+     - see section 2
+   * - E8
+     - A COND fall in the last two clocks of blanking left the trigger armed with COND low, so the
+       next onset dip flipped at the start of conduction.
+     - serious
+     - A second fall flop watches the last clocks of blanking and ARMED; a caught fall with no
+       flip returns the state to IDLE.
+     - logic bench and ``make seq-check`` with falls stepped over the last clocks of blanking;
+       ``seq_sweep`` with a fall either side of the arming edge
      - built; see section 2
 
 2. Status of the runs

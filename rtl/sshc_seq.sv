@@ -105,14 +105,16 @@ module sshc_seq (
     npol   = pol_l;
     nrange = range_l;
     case (state)
-      IDLE: if (sync2) begin
+      // A wake with no trigger behind it is a COND rise from IDLE, which starts blanking, or a
+      // late fall caught while armed, which disarms.
+      IDLE, ARMED: if (sync2) begin
         ncnt = 5'd0;
         if (trig) begin
           npol   = POL;
           nrange = RANGE;
           nstate = RANGE ? PRE : P1;
         end else
-          nstate = BLANK;
+          nstate = (state == IDLE) ? BLANK : IDLE;
       end
       BLANK: begin
         if (cond_up)          ncnt = 5'd0;
@@ -121,15 +123,6 @@ module sshc_seq (
           ncnt   = 5'd0;
           nstate = cond2 ? ARMED : IDLE;
         end
-      end
-      ARMED: if (sync2) begin
-        ncnt = 5'd0;
-        if (trig) begin
-          npol   = POL;
-          nrange = RANGE;
-          nstate = RANGE ? PRE : P1;
-        end else
-          nstate = IDLE;
       end
       PRE: nstate = P1;
       P1, P2, P3: if (cnt == width) begin
