@@ -86,7 +86,7 @@ aseq_out [d_pp_mems d_p0_mems d_pn_mems d_sr_mems d_fl_mems d_pp_bp d_p0_bp d_pn
 +        seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
 
-.option reltol=1e-4 klu
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

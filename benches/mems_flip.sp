@@ -43,7 +43,7 @@ save v(vp) v(vn) v(vs) v(xafe.cta) v(xafe.xcore.g1) v(xafe.xcore.g2) v(xafe.xcor
 + v(xafe.xcore.xd1_gi) v(xafe.xcore.xd1_x) v(xafe.xcore.xd1_bt) v(xafe.xcore.xd1_bb) v(xafe.xcore.xd1_inb) v(xafe.xcore.xd1_on) v(xafe.xcore.xd1_offd)
 + v(xafe.xcore.xd5_gi) v(xafe.xcore.xd5_x) v(xafe.xcore.xd5_bt) v(xafe.xcore.xd5_bb) v(xafe.xcore.xd5_inb) v(xafe.xcore.xd5_on) v(xafe.xcore.xd5_offd)
 + v(xafe.xcore.xdr_gi) v(xafe.xcore.xdr_x) v(xafe.xcore.xdr_bt) v(xafe.xcore.xdr_bb) v(xafe.xcore.xdr_inb) v(xafe.xcore.xdr_on) v(xafe.xcore.xdr_offd)
-tran 5n 500u 1u 25n
+tran 5n 500u 1u 50n
 
 * flip record for the measurement
 let g1 = v(xafe.xcore.g1)

@@ -187,9 +187,8 @@ capacitors high) and ff_3v6_70c (ff, 3.6 V, 1.95 V, 70 C, resistors and capacito
 Every figure below names the run that made it and what it was simulated on. "Extracted" means the
 whole circuit with the drawn switch core from its extracted layout (capacitance only) and the
 other blocks as schematics. "Model" is the real-number model of section 6 with parameters from
-block simulations at the same corner. "CI" is the sign-off run of a clean clone of commit db26a20
-(49.6 min); "sim" is ``signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0`` on commit
-b3c4f6b (sequencer) or 60c4654 (model), with the same circuits.
+block simulations at the same corner. "CI" is the sign-off run of a clean clone of commit @CICOMMIT@;
+"sim" is ``signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0`` on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +203,7 @@ b3c4f6b (sequencer) or 60c4654 (model), with the same circuits.
    * - MEMS flip efficiency after 10 flips
      - 0.332
      - 0.344
-     - 0.320
+     - 0.319
      - >= 0.28
      - ``mems_flip``, CI, extracted
    * - bulk flip efficiency after 300 flips
@@ -212,13 +211,19 @@ b3c4f6b (sequencer) or 60c4654 (model), with the same circuits.
      - 0.496
      - 0.496
      - >= 0.42 (stretch 0.45)
-     - ``model``, sim, model
+     - ``model``, CI, model
    * - MEMS flip efficiency, model
      - 0.331
      - 0.341
-     - 0.320
+     - 0.319
      -
-     - ``model``, sim, model
+     - ``model``, CI, model
+   * - model against transistors, two bulk flips from one preset
+     - 0.0073
+     -
+     -
+     - <= 0.01 (own row)
+     - ``model_agree``, sim, model and extracted
    * - model against transistors, MEMS
      - 0.0014
      -
@@ -226,64 +231,83 @@ b3c4f6b (sequencer) or 60c4654 (model), with the same circuits.
      - <= 0.02
      - ``model_agree``, sim, model and extracted
    * - bulk flips 1 and 2 from near steady state
-     - 0.491, 0.489
-     - 0.488, 0.484
-     - 0.493, 0.491
+     - 0.491, 0.488
+     - 0.488, 0.483
+     - 0.492, 0.490
      -
      - ``bulk_flip``, CI, extracted
    * - least gap between phases at the switch gates
-     - 483.0 ns
-     - 468.3 ns
-     - 485.8 ns
+     - 482.5 ns
+     - 468.2 ns
+     - 484.8 ns
      - >= 5 ns
      - ``gap``, CI, extracted
    * - mismatch, 20 fixed seeds: order, MEMS flip efficiency
      -
      - all correct, 0.341-0.346
-     - all correct, 0.318-0.320
+     - all correct, 0.317-0.320
      - correct, >= 0.25
      - ``mems_flip``, CI, extracted
    * - quiescent current, V_S and VDDL
-     - 0.407 uA
+     - 0.411 uA
      -
      -
      - <= 1 uA
      - ``quiescent``, CI, extracted
+   * - supply draw with the piezo running (V_S pin, VDDL, ZC from VR)
+     - 0.841 uA
+     -
+     -
+     - <= 1 uA (own row)
+     - ``control``, CI, extracted
    * - cold start of 10 nF to 2.0 V, sequencer off
+     - 3.28 ms
      - 3.34 ms
-     - 3.44 ms
-     - 3.30 ms
+     - 3.20 ms
      - <= 6 ms
-     - ``cold_start``, sim, extracted
+     - ``cold_start``, CI, extracted
    * - bias current, worst of three start-ups
      - 11.8 nA
      - 9.1 nA
      - 15.1 nA
      -
      - ``bias_startup``, CI, schematic
-   * - ZC loop phase margin, worst of four loads
-     - 59.6 deg
-     - 66.9 deg
-     - 53.9 deg
+   * - ZC loop phase margin, worst load with a crossover
+     - 72.0 deg
+     - 79.6 deg
+     - 67.3 deg
      - >= 45 deg
      - ``zc_loop``, CI, schematic
+   * - VDDL less VDDL-good's rising threshold, 20 seeds
+     -
+     - 222-302 mV
+     -
+     - >= 150 mV (own row)
+     - ``vddlok``, CI, schematic
+   * - switches open after VDDL falls through its falling threshold
+     - 0.089 us
+     -
+     - 0.097 us
+     - <= 1 us (own row)
+     - ``fast_reset``, CI, extracted
    * - largest gate voltage (MEMS, range change, bulk)
-     - 4.37, 4.57, 4.13 V
-     - 3.26, 3.41, 3.14 V
-     - 4.51, 4.77, 4.13 V
+     - 4.38, 4.57, 4.13 V
+     - 3.25, 3.41, 3.14 V
+     - 4.52, 4.78, 4.13 V
      - <= 5.5 V
      - ``mems_flip``, ``range_change``, ``bulk_flip``, CI, extracted
    * - largest p+/n-well forward bias in cold start
-     - 0.48 V
-     - 0.52 V
-     - 0.38 V
+     - 0.33 V
+     - 0.53 V
+     - 0.27 V
      - <= 0.4 V (open)
-     - ``cold_start``, sim, extracted
+     - ``cold_start``, CI, extracted
 
-The cold-start figures come from ``signoff sim`` only, because the sign-off refuses a deck that
-never uses the corner's supply, and the bench has no V_S source by design. The p+/n-well forward
-bias is over its limit at tt and ss for about 2 us, as the ZC takes SPASS over and pulls SPASS's
-floating well down through the gate capacitance. Both stand in ``signoff/pending``.
+The p+/n-well forward bias is over its limit at ss for about 2 us, as the ZC takes SPASS over and
+pulls SPASS's floating well down through the gate capacitance. It stands in ``signoff/pending``. The
+ZC's mean draw while SPASS conducts is 267 to 599 nA over a MEMS half cycle (``zc_trip``, sim), over
+its 200 nA budget although the control row is met, and over 20 fixed seeds at ss COND falls after the
+current has reversed in 15 samples. Both stand in ``signoff/pending`` too.
 
 The sequencer's figures are given in the following table. They do not depend on the analog corner.
 
@@ -298,35 +322,35 @@ The sequencer's figures are given in the following table. They do not depend on 
    * - detailed-route violations
      - 0
      - 0
-     - ``flow``, sim
+     - ``flow``, CI
    * - worst setup slack, slow (ss, 100 C, 1.60 V), 5 % derate
-     - 397.09 ns
+     - 396.05 ns
      - >= 0
-     - ``flow``, sim
+     - ``flow``, CI
    * - worst hold slack, slow
-     - 0.701 ns
+     - 0.718 ns
      - >= 0
-     - ``flow``, sim
+     - ``flow``, CI
    * - worst setup slack, fast (ff, -40 C, 1.95 V), 5 % derate
-     - 399.07 ns
+     - 398.91 ns
      - >= 0
-     - ``flow``, sim
+     - ``flow``, CI
    * - worst hold slack, fast
-     - 0.215 ns
+     - 0.221 ns
      - >= 0
-     - ``flow``, sim
+     - ``flow``, CI
    * - failed checks of the logic bench around the model
      - 0
      - 0
-     - ``logic_bench``, sim
+     - ``logic_bench``, CI
    * - outputs unknown after reset in Icarus
      - 0 of 80
      - 0
-     - ``logic_reset``, sim
+     - ``logic_reset``, CI
    * - mis-sequenced flips, kit-cell sweep (each corner)
-     - 0 of 6
+     - 0 of 8
      - 0
-     - ``seq_sweep``, sim
+     - ``seq_sweep``, CI
    * - mis-sequenced flips, wide kit-cell sweep (each corner)
      - 0 of 42
      - 0
@@ -357,7 +381,8 @@ the bias, bridge and SPASS. The COND thresholds are fitted from a half MEMS cycl
 short of conduction, as the piezo current one step-response delay before each COND edge, so they
 differ from the currents at the edges themselves. It writes the parameters in its run folder and
 then runs 300 bulk flips and 10 MEMS flips from an empty C_T. The parameters it
-found are given in the following table.
+found in the clean-clone CI run are given in the following table (the switch rows are unchanged
+since the ZC and the VDDL-good detector were last changed).
 
 .. list-table::
    :header-rows: 1
@@ -400,26 +425,29 @@ found are given in the following table.
      - 1.81 pF
      - 1.83 pF
    * - clamp above V_S at 18.8 uA (v_on)
-     - 86.8 mV
+     - 87.5 mV
      - 106.9 mV
-     - 80.9 mV
+     - 81.9 mV
    * - COND rise, fall threshold (piezo current one delay before the edge)
-     - 6.8, 1.21 uA
-     - 6.9, 0.006 uA
-     - 7.3, 1.81 uA
+     - 7.3, 1.31 uA
+     - 7.0, 0.12 uA
+     - 7.9, 2.08 uA
    * - COND rise, fall delay
-     - 1.16, 0.21 us
-     - 0.97, 0.25 us
-     - 1.13, 0.20 us
+     - 0.86, 0.24 us
+     - 0.95, 0.28 us
+     - 0.73, 0.21 us
    * - POL offset
      - 14.3 mV
      - 7.9 mV
      - 18.9 mV
 
 At the typical corner the model gives a MEMS flip efficiency of 0.331 against 0.332 from the
-transistors on the same 500 us record, a difference of 0.0014. At ss and ff the differences are
-0.0036 and 0.0004. The model runs the record in 0.15 s, against about 5 min for the transistors
-with the sequencer's RTL in d_cosim. The 300 bulk flips take 24 to 25 s. Without the drivers'
+transistors on the same 500 us record, a difference of 0.0014. From ``bulk_flip``'s preset (C_T at
+0.4975 V_S, conduction 420 us before the crossing) the model gives 0.4836 and 0.4838 on the two bulk
+flips against 0.4909 and 0.4880 from the transistors, a largest difference of 0.0073
+(``model_agree``, sim). The model reads low here and its 300-flip figure sits above these, because
+the preset is not the steady state. The model runs the MEMS record in 0.15 s, against about 2 min
+for the transistors with the sequencer's RTL in d_cosim. The 300 bulk flips take 24 to 25 s. Without the drivers'
 charge the model read 0.007 to 0.015 high. The bulk figures are far from their limit because the
 bulk path (S1 + SR + S2, 68 to 136 ohm) settles with a time constant of 0.3 to 0.6 us against the
 8 us phase.
@@ -454,15 +482,15 @@ CLK's rise, so the bench finds that point by bisection at each corner and steps 
 armed fall across it in 10 ps steps. The point lies 243 to 282 ps (rise) and 476 to 685 ps (fall)
 ahead of CLK's edge at the pins, because of the delay from COND to GATE. Each step must give exactly
 one flip in POL's order, one-clock phases and gaps, and no output moving outside the flip. No step
-failed, neither of the three at each edge and corner that CI runs (``seq_sweep``, sim) nor of the
+failed, neither of the three at each edge and corner that CI runs (``seq_sweep``, CI) nor of the
 21 at each edge and corner of ``make -j3 seq-sweep`` (ten steps either side of each point, 71 to
 78 min a corner, run before the late records were added). Two more records put a COND fall 5 ps
 either side of the gated clock's arming edge, followed by a new rise and an onset dip. Each must end
 in IDLE with the gate closed, or in one correct flip at the fall, and never flip at the dip. Both
-passed at every corner (``seq_sweep``, sim).
+passed at every corner (``seq_sweep``, CI).
 
 The flow script (``flow/run_flow.tcl``) takes the RTL through the kit's stock OpenROAD flow for
-sky130hd (154 cells) in about 2 minutes. The figure script (``flow/flow_figures.tcl``) times the
+sky130hd (158 cells) in about 2 minutes. The figure script (``flow/flow_figures.tcl``) times the
 final database again at the slow and fast Liberty corners with the 5 % derate of the SDC. Both
 corners use the flow's one extraction model.
 
@@ -470,7 +498,9 @@ corners use the flow's one extraction model.
 ========
 
 The plots below are made by ``make plots``, which reruns every bench that they take from, two at a
-time, and draws them with gnuplot. The flip efficiency against the flip number comes from the
+time, and draws them with gnuplot. They were drawn before the repairs of the landed circuit's review
+(the ZC's comparator, the VDDL-good detector, the deck tolerances) and were not redrawn since, so
+their figures differ from section 5 by up to 0.001 in flip efficiency and 0.1 ms in cold start. The flip efficiency against the flip number comes from the
 model at tt_3v0_27c, with the bulk range's whole record of 300 flips. From an empty C_T the bulk
 figure reaches 0.43 after 100 flips and 0.496 after 300.
 
@@ -500,5 +530,6 @@ The drawn switch core (331.6 x 589.9 um) is shown in the kit's layer colours.
 The sign-off command (``signoff``) judges every row of this datasheet against the specification's
 limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While an item stands in
 ``signoff/pending`` the verdict is at best SIGNOFF OPEN. The items open at this revision are the
-cold-start row (a tool row, with the figures above from ``signoff sim``), the project's p+/n-well
-forward-bias row and the long restart bench, which runs outside CI.
+project's p+/n-well forward-bias row, the ZC's draw while conducting against its block budget, the
+ZC's COND fall after the current's reversal in mismatch at ss, the fast reset for a slow VDDL fall,
+and the drawn front end, which is not built yet.

@@ -702,9 +702,13 @@ set; the others are ``signoff sim`` runs of the committed command benches.
 :Fix: KLU in every whole-circuit deck, a 25 ns maximum step where no edge time is read between
       flips, ``mems_flip`` at the default tolerance (fe 0.332152, 0.344485 and 0.319878 against
       0.332171, 0.344493 and 0.319889 at tt, ss and ff), and the bulk lead-in at 260 us (about
-      5.7 uA). ``mems_flip`` takes 1.5 to 2.3 min, ``gap`` about 13 min, ``bulk_flip`` 7 and
-      ``quiescent`` 9 on a shared machine, with the same figures to four digits. The kit-cell
-      decks (``quiescent``, ``seq_sweep``) keep ``reltol=1e-4 trtol=1``.
+      5.7 uA) in ``gap``. ``bulk_flip`` keeps its 420 us lead-in: from 260 us the model, which
+      fits COND's rise at 7.3 uA from a MEMS half cycle, never raised COND in ``model_agree``'s
+      bulk preset run ("made 0 flips, not 2" in a clean-clone CI run). ``gap`` and ``bulk_flip``
+      also run at the default tolerance, and ``mems_flip`` with a 50 ns maximum step (the same
+      figures to four digits at the three corners). ``mems_flip`` then takes about 1.8 min,
+      ``gap`` 6 to 7 and ``bulk_flip`` about 7 on a loaded machine. The kit-cell decks
+      (``quiescent``, ``seq_sweep``) keep ``reltol=1e-4 trtol=1``.
 :Run: ``signoff sim`` of each bench at one corner before and after; hand copies of the ss deck
       with the committed cells in ``build/lead/exp_ss`` and ``build/lead/exp_ff``.
 

@@ -23,57 +23,64 @@ The switch core (up-shifters, drivers, boosted drivers, S1-S5, SR and the C_T ba
 (`layout/sshc_core.tcl`, 331.6 x 589.9 um, picture in `doc/sshc_core_layout.png`). It has no DRC error in Magic
 or KLayout and matches its schematic in LVS. Every whole-circuit bench simulates its extracted netlist
 (capacitance only); the other blocks are schematics (xschem leaves with junction areas and estimated wire loads,
-hand-written SPICE above them). "CI" is `signoff run` on a clean clone (commit db26a20, 49.6 min on 8 shared
-cores); "sim" is `signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0` (the model rows on commit
-60c4654, the sequencer's on b3c4f6b). The model rows come from the real-number model with its parameters from block simulations at the
-same corner.
+hand-written SPICE above them). "CI" is `signoff run` on a clean clone (commit @CICOMMIT@, see section 3 for its
+time); "sim" is `signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0` on the same circuit. The model
+rows come from the real-number model with its parameters from block simulations at the same corner. Every flip
+bench starts with VDDL ramping from 0 V, so the VDDL-good detector must rise by itself in every run and sample.
 
 The table below gives each row of the specification, the project's own rows and the figures that the model is
 compared with.
 
 | figure | tt_3v0_27c | ss_2v0_0c | ff_3v6_70c | limit | run |
 |---|---|---|---|---|---|
-| MEMS flip efficiency, worse of flips 9 and 10 (`mems_flip.fe`) | 0.332 | 0.344 | 0.320 | >= 0.28 | CI |
+| MEMS flip efficiency, worse of flips 9 and 10 (`mems_flip.fe`) | 0.332 | 0.344 | 0.319 | >= 0.28 | CI |
 | MEMS flips, order correct (`flips`, `order_ok`) | 10, 1 | 10, 1 | 10, 1 | 10, 1 | CI |
-| MEMS mismatch, 20 fixed seeds: order, flip efficiency (`mc_phase_order`, `mc_mems_fe`) | | all 1, 0.341-0.346 | all 1, 0.318-0.320 (own rows) | 1, >= 0.25 | CI |
-| least gap between phases at the switch gates, core extracted (`gap.min_gap_ns`) | 483.0 ns | 468.3 ns | 485.8 ns | >= 5 ns | CI |
+| MEMS mismatch, 20 fixed seeds: order, flip efficiency (`mc_phase_order`, `mc_mems_fe`) | | all 1, 0.341-0.346 | all 1, 0.317-0.320 (own rows) | 1, >= 0.25 | CI |
+| least gap between phases at the switch gates, core extracted (`gap.min_gap_ns`) | 482.5 ns | 468.2 ns | 484.8 ns | >= 5 ns | CI |
 | least gap, drawn core alone (`sshc_core`: `core_gap.min_gap_ns`) | 483.1 ns | 466.6 ns | 485.4 ns | >= 5 ns | CI |
-| quiescent current, V_S and VDDL (`quiescent.iq_ua`) | 0.407 uA | | | <= 1 uA | CI |
-| cold start to 2.0 V, 10 nF (`cold_start.t_2v0_ms`) | 3.34 ms | 3.44 ms | 3.30 ms | <= 6 ms | sim |
-| V_S at which the ZC takes SPASS over (`vs_zc_alive_v`) | 1.02 V | 1.11 V | 0.87 V | | sim |
-| largest p+/n-well forward bias in cold start (`pwell_fwd_max_v`) | 0.48 V | 0.52 V | 0.38 V | <= 0.4 V (own row, open) | sim |
+| quiescent current, V_S and VDDL (`quiescent.iq_ua`) | 0.411 uA | | | <= 1 uA | CI |
+| supply draw with the piezo running: V_S pin, VDDL and the ZC's draw from VR (`control.control_ua`) | 0.841 uA | | | <= 1 uA (own row) | CI |
+| cold start to 2.0 V, 10 nF (`cold_start.t_2v0_ms`) | 3.28 ms | 3.34 ms | 3.20 ms | <= 6 ms | CI |
+| largest p+/n-well forward bias in cold start (`pwell_fwd_max_v`) | 0.33 V | 0.53 V | 0.27 V | <= 0.4 V (own row, open) | CI |
+| V_S at which the ZC takes SPASS over (`vs_zc_alive_v`) | 1.00 V | 1.10 V | 0.84 V | | CI |
 | bias current after start-up, worst of three starts (`bias_startup.ibias_na`) | 11.8 nA | 9.1 nA | 15.1 nA | >= 5 nA | CI |
-| bias settling (`bias_startup.t_settle_us`) | 22.8 us | 29.0 us | 21.1 us | <= 200 us | CI |
-| phase margin of the ZC loop, worst of four loads (`zc_loop.pm_deg`) | 59.6 deg | 66.9 deg | 53.9 deg | >= 45 deg | CI |
-| largest gate voltage, MEMS, range change, bulk with SR 50 ns late (`gate_max_v`) | 4.37, 4.57, 4.13 V | 3.26, 3.41, 3.14 V | 4.51, 4.77, 4.13 V | <= 5.5 V (own rows) | CI |
-| restart from rest: flips, wake, hang, two phases at once (`restart`) | 3, 250.6 us, 0, 0 | | 2, 167.6 us, 0, 0 | >= 1, -, 0, 0 (own rows) | CI |
-| V_S current after I_P is cut mid-conduction (`restart.iq_cut_ua`) | 0.136 uA | | 0.201 uA | <= 1 uA (own row) | CI |
-| bulk flip efficiency, flip 1 and 2 from near steady state (`bulk_flip`) | 0.491, 0.489 | 0.488, 0.484 | 0.493, 0.491 | model rows below | CI |
+| bias settling (`bias_startup.t_settle_us`) | 24.5 us | 29.7 us | 20.9 us | <= 200 us | CI |
+| phase margin of the ZC loop, worst load with a crossover (`zc_loop.pm_deg`) | 72.0 deg | 79.6 deg | 67.3 deg | >= 45 deg | CI |
+| VDDL less VDDL-good's rising threshold, 20 fixed seeds (`vddlok.margin_mv`) | | 222-302 mV | | >= 150 mV (own row) | CI |
+| switches open after VDDL falls through the falling threshold in 1 us (`fast_reset.reset_delay_us`) | 0.089 us | | 0.097 us | <= 1 us (own row) | CI |
+| largest gate voltage, MEMS, range change, bulk with SR 50 ns late (`gate_max_v`) | 4.38, 4.57, 4.13 V | 3.25, 3.41, 3.14 V | 4.52, 4.78, 4.13 V | <= 5.5 V (own rows) | CI |
+| restart from rest: flips, hang, two phases at once (`restart`) | 3, 0, 0 | | 2, 0, 0 | >= 1, 0, 0 (own rows) | CI |
+| V_S current after I_P is cut mid-conduction (`restart.iq_cut_ua`) | 0.140 uA | | 0.208 uA | <= 1 uA (own row) | CI |
+| bulk flip efficiency, flip 1 and 2 from near steady state (`bulk_flip`) | 0.491, 0.488 | 0.488, 0.483 | 0.492, 0.490 | model rows below | CI |
 | ideal MEMS and bulk flip efficiency (`ideal_flip`) | 0.333333, 0.497318 | | | 1/3, 100/201 +- 0.005 | CI |
-| bulk flip efficiency after 300 flips, model (`model.bulk_fe`) | 0.496 | 0.496 | 0.496 | >= 0.42 (stretch 0.45) | sim |
-| MEMS flip efficiency after 10 flips, model (`model.mems_fe`) | 0.331 | 0.341 | 0.320 | | sim |
+| bulk flip efficiency after 300 flips, model (`model.bulk_fe`) | 0.496 | 0.496 | 0.496 | >= 0.42 (stretch 0.45) | CI |
 | model against transistors, MEMS (`model_agree.delta_fe`) | 0.0014 | | | <= 0.02 | sim |
-| kit-cell sequencer, COND edges stepped by 10 ps across the clock gate's point: mis-sequenced flips (`seq_sweep`; `make -j3 seq-sweep` with ten steps either side) | 0 of 6; 0 of 42 | 0 of 6; 0 of 42 | 0 of 6; 0 of 42 | 0 (own row) | sim |
+| model against transistors, two bulk flips from the same preset (`model_agree.delta_bulk`) | 0.0073 | | | <= 0.01 (own row) | sim |
+| kit-cell sequencer: COND edges stepped by 10 ps across the clock gate's point and a fall either side of the arming edge, mis-sequenced flips (`seq_sweep`) | 0 of 8 | 0 of 8 | 0 of 8 | 0 (own row) | CI |
 
-The sequencer's own figures do not depend on the analog corner. The stock OpenROAD flow (sky130hd, 154 cells)
-routes it with no violation, and the worst slacks with a 5 % derate are 397.09 ns setup and 0.701 ns hold at
-the slow Liberty corner and 399.07 ns and 0.215 ns at the fast one (`flow`, sim). The logic bench around the
+The sequencer's own figures do not depend on the analog corner. The stock OpenROAD flow (sky130hd, 158 cells)
+routes it with no violation, and the worst slacks with a 5 % derate are 396.05 ns setup and 0.718 ns hold at
+the slow Liberty corner and 398.91 ns and 0.221 ns at the fast one (`flow`, CI). The logic bench around the
 model fails none of its checks (`logic_bench`), and the Icarus reset test leaves none of 80 outputs unknown
 (`logic_reset`). The datasheet (`doc/datasheet.rst`) gives the modes, the operating range, the model's
 parameters at each corner and the plots.
 
-The cold-start row is judged by `signoff sim` only, because the sign-off refuses a deck that never uses the
-corner's supply (the bench has no V_S source by design); it stands in `signoff/pending` as a tool row. The
-largest p+/n-well forward bias (0.52 V at ss) is open: it occurs for about 2 us as the ZC takes SPASS over and
-pulls SPASS's floating well down through the gate capacitance. The regulated drop of SPASS at 18.8 uA is 76 to
-85 mV. COND rises at 3.0 to 3.4 uA and falls at 1.1 to 1.7 uA of SPASS current, 0.4 to 1.2 us ahead of the
-reversal at 10 kHz. The restart timer wakes a flip 186 to 315 us (MEMS) or 10 to 17 ms (bulk) after the last
-COND rise, at the corners and crossings. Each block's shortest bench was also run at five corner crossings
-(`make -j4 crossings`, results in `doc/crossings.rst`); every block worked and every row it serves was met.
-Planted faults: a ZC input wired to V_S (caught by `range_change_flips`), the boost capacitor of the S1, S5 and
-SR drivers drawn at a tenth of its side (caught by the model's bulk row through the characterisation), S3 drawn
-with the 1.8 V generator (caught by LVS of the core), blanking not restarted by a COND rise (caught by the logic
-bench) and the measurement with before and after swapped (caught by both ideal rows).
+The regulated drop of SPASS at 18.8 uA is 77 to 86 mV. COND rises at 2.9 to 3.9 uA and falls at 0.8 to 2.2 uA
+of SPASS current on a slow ramp (`zc_trip`, sim). The restart timer wakes a flip 186 to 315 us (MEMS) or 10 to
+17 ms (bulk) after the last COND rise. The restart cases too long for CI (`make restart-long`: EN toggled, a VDDL
+dip in each phase, VDDL ramps of 10 us and 1 ms) gave no hang and no two phases at once at tt and ff; their
+figures are in `doc/design_review.rst`, section 2. Each block's shortest bench was also run at five corner
+crossings (`make -j4 crossings`, results in `doc/crossings.rst`, before the changes of the review of the landed
+circuit). Planted faults: a ZC input wired to V_S (caught by `range_change_flips`), the boost capacitor of the
+S1, S5 and SR drivers drawn at a tenth of its side (caught by the model's bulk row through the
+characterisation), S3 drawn with the 1.8 V generator (caught by LVS of the core), blanking not restarted by a
+COND rise (caught by the logic bench) and the measurement with before and after swapped (caught by both ideal
+rows).
+
+Open items, each in `signoff/pending` with its figure: the SPASS-well forward bias in cold start (own row, three
+attempts), the ZC's mean draw while conducting (267 to 599 nA against its 200 nA budget, though the control row
+is met), COND falling after the current reverses in 15 of 20 mismatch samples of `zc_trip` at ss, the fast reset
+for a 100 us VDDL fall (1.41 us), and the drawn front end of the next step.
 
 ## 2. Two commands on a fresh machine
 
