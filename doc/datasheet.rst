@@ -187,7 +187,7 @@ capacitors high) and ff_3v6_70c (ff, 3.6 V, 1.95 V, 70 C, resistors and capacito
 Every figure below names the run that made it and what it was simulated on. "Extracted" means the
 whole circuit with the drawn switch core from its extracted layout (capacitance only) and the
 other blocks as schematics. "Model" is the real-number model of section 6 with parameters from
-block simulations at the same corner. "CI" is the sign-off run of a clean clone of commit @CICOMMIT@;
+block simulations at the same corner. "CI" is the sign-off run of a clean clone of commit 1031472;
 "sim" is ``signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0`` on the same circuits.
 
 .. list-table::
@@ -223,13 +223,13 @@ block simulations at the same corner. "CI" is the sign-off run of a clean clone 
      -
      -
      - <= 0.01 (own row)
-     - ``model_agree``, sim, model and extracted
+     - ``model_agree``, CI, model and extracted
    * - model against transistors, MEMS
      - 0.0014
      -
      -
      - <= 0.02
-     - ``model_agree``, sim, model and extracted
+     - ``model_agree``, CI, model and extracted
    * - bulk flips 1 and 2 from near steady state
      - 0.491, 0.488
      - 0.488, 0.483
@@ -445,7 +445,7 @@ At the typical corner the model gives a MEMS flip efficiency of 0.331 against 0.
 transistors on the same 500 us record, a difference of 0.0014. From ``bulk_flip``'s preset (C_T at
 0.4975 V_S, conduction 420 us before the crossing) the model gives 0.4836 and 0.4838 on the two bulk
 flips against 0.4909 and 0.4880 from the transistors, a largest difference of 0.0073
-(``model_agree``, sim). The model reads low here and its 300-flip figure sits above these, because
+(``model_agree``, CI). The model reads low here and its 300-flip figure sits above these, because
 the preset is not the steady state. The model runs the MEMS record in 0.15 s, against about 2 min
 for the transistors with the sequencer's RTL in d_cosim. The 300 bulk flips take 24 to 25 s. Without the drivers'
 charge the model read 0.007 to 0.015 high. The bulk figures are far from their limit because the

@@ -228,9 +228,10 @@ drawn core and in the corner runs, are kept in the design failure notes.
 
 The runs that cover the findings gave the figures below. The switch core is simulated from its
 extracted layout (capacitance only) in every whole-circuit bench, and the other blocks from their
-schematics. "CI" is the sign-off run of a clean clone of commit db26a20; "sim" is one
-``signoff sim`` run of the bench at the corner named (the logic and flow rows on commit
-b3c4f6b, the model's on 60c4654).
+schematics. "CI" is the sign-off run of a clean clone of commit db26a20 for the R, C and D rows
+and of commit 1031472 for the E rows; "sim" is one ``signoff sim`` run of the bench at the corner
+named (the logic and flow rows on commit b3c4f6b, the model's on 60c4654, the E rows' on the
+circuits of 1031472).
 
 .. list-table::
    :header-rows: 1
@@ -303,3 +304,51 @@ b3c4f6b, the model's on 60c4654).
        either side of each point in CI, and ten either side (42 steps a corner, 71 to 78 min)
        outside it.
      - ``make seq-check``; ``seq_sweep``, sim; ``make -j3 seq-sweep``
+   * - E1
+     - ``zc_loop`` breaks the loop between the ZC's output and SPASS's gate with two injections.
+       The 1 uA loads cross 0 dB with margins of 72.0, 79.6 and 67.3 deg (tt, ss, ff, worst of
+       MEMS and bulk); the 18.8 and 17.7 uA loads never reach 0 dB (largest gain -2.1 and
+       -1.9 dB at tt, printed by the bench). The drop at 18.8 uA is 77 to 86 mV.
+     - ``zc_loop``, CI
+   * - E2
+     - Every flip bench starts with VDDL ramping from 0 V in 3 us and no nodeset on VDDL_OK; all
+       40 mismatch samples flipped in order (0.341-0.346 at ss, 0.317-0.320 at ff). The rising
+       threshold is 1.23, 1.34 and 1.08 V at tt, ss and ff, and 222 to 302 mV under VDDL over 20
+       seeds at ss_2v0_0c; the falling threshold is 1.14, 1.25 and 1.00 V.
+     - ``mems_flip`` and its mismatch rows, ``vddlok``, CI
+   * - E3
+     - ``control`` gives 0.841 uA at tt (V_S 0.589, VDDL 0.034, ZC from VR 0.217 uA; 1.129 uA
+       before the change). The ZC's own mean draw over a conducting MEMS half cycle is 467, 267
+       and 599 nA (tt, ss, ff), over its 200 nA budget: open. Over 20 seeds at ss COND falls after
+       the current has reversed in 15 samples (16 before the change): open, in
+       ``signoff/pending``.
+     - ``control``, CI; ``zc_trip`` with 20 seeds at ss and ff, sim
+   * - E4
+     - With VDDL falling to 0 V in 1 us during phi_p and SR, the last switch opens 0.089 us (tt)
+       and 0.097 us (ff) after VDDL crosses the falling threshold; 0.38 us for a 10 us fall and
+       1.41 us for a 100 us fall (open). ``make restart-long`` now finishes: ``restart_long`` (EN
+       toggled, a VDDL dip in each phase, a 10 us VDDL ramp, I_P cut) gave no hang and no two
+       phases at once, with 3 and 2 flips from rest, 11 flips after the EN toggle, 7 and 6 after
+       the VDDL dips and 2 after the cut, V_S current after the cut 0.140 and 0.205 uA (tt, ff;
+       about 27 min a corner). ``restart_ramp`` (1 ms VDDL ramp): VDDL_OK rose at 1.247 V (tt)
+       and 1.103 V (ff), 7 and 11 flips, none before it, no hang and no overlap.
+     - ``fast_reset``, CI; ``make restart-long`` at tt and ff
+   * - E5
+     - From ``bulk_flip``'s preset the model gives 0.4836 and 0.4838 on the two bulk flips and
+       the transistors 0.4909 and 0.4880: ``delta_bulk`` 0.0073 at tt.
+     - ``model_agree``, sim and CI
+   * - E6
+     - The cold-start row is judged by the sign-off at every corner: 3.28, 3.34 and 3.20 ms.
+     - ``cold_start``, CI
+   * - E7
+     - KLU, longer steps, default tolerance where no kit-cell logic runs and a shorter bulk
+       lead-in in ``gap``: a clean-clone CI run took 35.5 min (247 CPU-min in the sign-off's
+       runs), from 45-62 min. The 43 ``mems_flip`` runs take 92 CPU-min and the kit-cell sweep
+       57 (19.9 min at ss, the longest run). The 30 min aim is still missed: open.
+     - CI
+   * - E8
+     - Falls stepped over the last three clocks of blanking and around the arming edge in the
+       logic bench and the Icarus check: none leaves the trigger armed with COND low, none flips
+       at the next onset dip. The kit-cell sweep's late falls 5 ps either side of the arming edge
+       end in IDLE with the gate closed at every corner; the old netlist failed both at tt.
+     - ``logic_bench``, ``make seq-check``, ``seq_sweep``, CI

@@ -23,7 +23,7 @@ The switch core (up-shifters, drivers, boosted drivers, S1-S5, SR and the C_T ba
 (`layout/sshc_core.tcl`, 331.6 x 589.9 um, picture in `doc/sshc_core_layout.png`). It has no DRC error in Magic
 or KLayout and matches its schematic in LVS. Every whole-circuit bench simulates its extracted netlist
 (capacitance only); the other blocks are schematics (xschem leaves with junction areas and estimated wire loads,
-hand-written SPICE above them). "CI" is `signoff run` on a clean clone (commit @CICOMMIT@, see section 3 for its
+hand-written SPICE above them). "CI" is `signoff run` on a clean clone (commit 1031472, see section 3 for its
 time); "sim" is `signoff sim signoff/sshc.toml BENCH --corner CORNER --samples 0` on the same circuit. The model
 rows come from the real-number model with its parameters from block simulations at the same corner. Every flip
 bench starts with VDDL ramping from 0 V, so the VDDL-good detector must rise by itself in every run and sample.
@@ -54,8 +54,8 @@ compared with.
 | bulk flip efficiency, flip 1 and 2 from near steady state (`bulk_flip`) | 0.491, 0.488 | 0.488, 0.483 | 0.492, 0.490 | model rows below | CI |
 | ideal MEMS and bulk flip efficiency (`ideal_flip`) | 0.333333, 0.497318 | | | 1/3, 100/201 +- 0.005 | CI |
 | bulk flip efficiency after 300 flips, model (`model.bulk_fe`) | 0.496 | 0.496 | 0.496 | >= 0.42 (stretch 0.45) | CI |
-| model against transistors, MEMS (`model_agree.delta_fe`) | 0.0014 | | | <= 0.02 | sim |
-| model against transistors, two bulk flips from the same preset (`model_agree.delta_bulk`) | 0.0073 | | | <= 0.01 (own row) | sim |
+| model against transistors, MEMS (`model_agree.delta_fe`) | 0.0014 | | | <= 0.02 | CI |
+| model against transistors, two bulk flips from the same preset (`model_agree.delta_bulk`) | 0.0073 | | | <= 0.01 (own row) | CI |
 | kit-cell sequencer: COND edges stepped by 10 ps across the clock gate's point and a fall either side of the arming edge, mis-sequenced flips (`seq_sweep`) | 0 of 8 | 0 of 8 | 0 of 8 | 0 (own row) | CI |
 
 The sequencer's own figures do not depend on the analog corner. The stock OpenROAD flow (sky130hd, 158 cells)
@@ -80,7 +80,7 @@ rows).
 Open items, each in `signoff/pending` with its figure: the SPASS-well forward bias in cold start (own row, three
 attempts), the ZC's mean draw while conducting (267 to 599 nA against its 200 nA budget, though the control row
 is met), COND falling after the current reverses in 15 of 20 mismatch samples of `zc_trip` at ss, the fast reset
-for a 100 us VDDL fall (1.41 us), and the drawn front end of the next step.
+for a 100 us VDDL fall (1.41 us), the CI time (section 3), and the drawn front end of the next step.
 
 ## 2. Two commands on a fresh machine
 
@@ -103,6 +103,10 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints with the reason and,
 for a row that was run, its figure. The limits are the specification's, in `signoff/sshc.limits.toml`, an equal
 copy of the locked file.
+
+A clean-clone `bash .ci/run` with an empty HOME on commit 1031472 took 35.5 min on 8 cores (247 CPU-min in the sign-off's runs; `sshc` and `sshc_core` both ended in SIGNOFF PASS, and the test command ended with 52 passed, 0 failed. That is over the 30 min aim, and the gap stands in `signoff/pending`).
+The 43 `mems_flip` runs take the largest share, and the kit-cell sweep (`seq_sweep`, about 19 min a corner
+under full load) is the longest single run.
 
 ## 4. How the sequencer is simulated
 
