@@ -342,8 +342,8 @@ circuits of 1031472).
      - ``cold_start``, CI
    * - E7
      - KLU, longer steps, default tolerance where no kit-cell logic runs and a shorter bulk
-       lead-in in ``gap``: a clean-clone CI run took 35.5 min (247 CPU-min in the sign-off's
-       runs), from 45-62 min. The 43 ``mems_flip`` runs take 92 CPU-min and the kit-cell sweep
+       lead-in in ``gap``: clean-clone CI runs took 35.5 and 31.6 min (247 CPU-min in the
+       sign-off's runs), from 45-62 min. The 43 ``mems_flip`` runs take 92 CPU-min and the kit-cell sweep
        57 (19.9 min at ss, the longest run). The 30 min aim is still missed: open.
      - CI
    * - E8

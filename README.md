@@ -104,7 +104,7 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, whic
 for a row that was run, its figure. The limits are the specification's, in `signoff/sshc.limits.toml`, an equal
 copy of the locked file.
 
-A clean-clone `bash .ci/run` with an empty HOME on commit 1031472 took 35.5 min on 8 cores (247 CPU-min in the sign-off's runs; `sshc` and `sshc_core` both ended in SIGNOFF PASS, and the test command ended with 52 passed, 0 failed. That is over the 30 min aim, and the gap stands in `signoff/pending`).
+A clean-clone `bash .ci/run` with an empty HOME took 31.6 min on 8 cores on commit b673aa7 (docs changed since 1031472) and 35.5 min on commit 1031472 (247 CPU-min in the sign-off's runs; `sshc` and `sshc_core` both ended in SIGNOFF PASS, and the test command ended with 52 passed, 0 failed. That is over the 30 min aim, and the gap stands in `signoff/pending`).
 The 43 `mems_flip` runs take the largest share, and the kit-cell sweep (`seq_sweep`, about 19 min a corner
 under full load) is the longest single run.
 
