@@ -138,8 +138,11 @@ A flip is armed only if COND is still high at the end of blanking, so a dip of C
 conduction is ignored. The armed COND fall raises FLIP at once, which holds SPASS off and masks COND
 through the flip. A COND fall in the last three clocks of blanking is caught as it happens, so the
 trigger is never left armed with COND low, and the next COND rise starts a new blanking. If no COND
-rise comes for about two vibration periods with EN = 1, the restart timer wakes one flip. This matters when V_S is at or above the
-piezo's open-circuit amplitude (2.99 V), where a missed crossing would otherwise stop flipping.
+rise comes within 166 to 364 us (MEMS, 10 kHz) or 8.8 to 19.5 ms (bulk, 200 Hz) of the last COND fall
+with EN = 1, the restart timer wakes one flip (``rtimer`` at the three corners and the five crossings
+of the crossings notes, schematic; the bulk wake is timed from EN's rise, which starts the same
+ramp). This matters when V_S is at or above the piezo's open-circuit amplitude (2.99 V), where a
+missed crossing would otherwise stop flipping.
 
 4. Operating range
 ==================
@@ -248,7 +251,7 @@ block simulations at the same corner. "CI" is the sign-off run of a clean clone 
      - all correct, 0.317-0.320
      - correct, >= 0.25
      - ``mems_flip``, CI, extracted
-   * - quiescent current, V_S and VDDL
+   * - quiescent current, V_S and VDDL, piezo stopped at a crossing just after a flip
      - 0.411 uA
      -
      -
@@ -308,6 +311,10 @@ pulls SPASS's floating well down through the gate capacitance. It stands in ``si
 ZC's mean draw while SPASS conducts is 267 to 599 nA over a MEMS half cycle (``zc_trip``, sim), over
 its 200 nA budget although the control row is met, and over 20 fixed seeds at ss COND falls after the
 current has reversed in 15 samples. Both stand in ``signoff/pending`` too.
+
+With the piezo at rest, POL's output settles by leakage over several milliseconds after V_S rises or
+the vibration stops, and until it has settled the IP draws more than the specification's 1 uA; no
+bench of the project measures that draw.
 
 The sequencer's figures are given in the following table. They do not depend on the analog corner.
 

@@ -38,7 +38,7 @@ compared with.
 | MEMS mismatch, 20 fixed seeds: order, flip efficiency (`mc_phase_order`, `mc_mems_fe`) | | all 1, 0.341-0.346 | all 1, 0.317-0.320 (own rows) | 1, >= 0.25 | CI |
 | least gap between phases at the switch gates, core extracted (`gap.min_gap_ns`) | 482.5 ns | 468.2 ns | 484.8 ns | >= 5 ns | CI |
 | least gap, drawn core alone (`sshc_core`: `core_gap.min_gap_ns`) | 483.1 ns | 466.6 ns | 485.4 ns | >= 5 ns | CI |
-| quiescent current, V_S and VDDL (`quiescent.iq_ua`) | 0.411 uA | | | <= 1 uA | CI |
+| quiescent current, V_S and VDDL, piezo stopped at a crossing just after a flip (`quiescent.iq_ua`) | 0.411 uA | | | <= 1 uA | CI |
 | supply draw with the piezo running: V_S pin, VDDL and the ZC's draw from VR (`control.control_ua`) | 0.841 uA | | | <= 1 uA (own row) | CI |
 | cold start to 2.0 V, 10 nF (`cold_start.t_2v0_ms`) | 3.28 ms | 3.34 ms | 3.20 ms | <= 6 ms | CI |
 | largest p+/n-well forward bias in cold start (`pwell_fwd_max_v`) | 0.33 V | 0.53 V | 0.27 V | <= 0.4 V (own row, open) | CI |
@@ -66,12 +66,13 @@ model fails none of its checks (`logic_bench`), and the Icarus reset test leaves
 parameters at each corner and the plots.
 
 The regulated drop of SPASS at 18.8 uA is 77 to 86 mV. COND rises at 2.9 to 3.9 uA and falls at 0.8 to 2.2 uA
-of SPASS current on a slow ramp (`zc_trip`, sim). The restart timer wakes a flip 186 to 315 us (MEMS) or 10 to
-17 ms (bulk) after the last COND rise. The restart cases too long for CI (`make restart-long`: EN toggled, a VDDL
-dip in each phase, VDDL ramps of 10 us and 1 ms) gave no hang and no two phases at once at tt and ff; their
-figures are in `doc/design_review.rst`, section 2. Each block's shortest bench was also run at five corner
-crossings (`make -j4 crossings`, results in `doc/crossings.rst`, before the changes of the review of the landed
-circuit). Planted faults: a ZC input wired to V_S (caught by `range_change_flips`), the boost capacitor of the
+of SPASS current on a slow ramp (`zc_trip`, sim). The restart timer wakes a flip 166 to 364 us (MEMS) or 8.8 to
+19.5 ms (bulk) after the last COND fall, over the three corners (sim) and the five crossings below (`rtimer`,
+schematic; the bulk wake is timed from EN's rise, which starts the same ramp). The restart cases too long
+for CI (`make restart-long`: EN toggled, a VDDL dip in each phase, VDDL ramps of 10 us and 1 ms) gave no hang
+and no two phases at once at tt and ff; their figures are in `doc/design_review.rst`, section 2. Each block's
+shortest bench was also run at five corner crossings (`make -j4 crossings`, results in `doc/crossings.rst`, before
+the changes of the review of the landed circuit). Planted faults: a ZC input wired to V_S (caught by `range_change_flips`), the boost capacitor of the
 S1, S5 and SR drivers drawn at a tenth of its side (caught by the model's bulk row through the
 characterisation), S3 drawn with the 1.8 V generator (caught by LVS of the core), blanking not restarted by a
 COND rise (caught by the logic bench) and the measurement with before and after swapped (caught by both ideal
