@@ -107,7 +107,9 @@ copy of the locked file.
 
 A clean-clone `bash .ci/run` with an empty HOME took 31.6 min on 8 cores on commit b673aa7 (docs changed since 1031472) and 35.5 min on commit 1031472 (247 CPU-min in the sign-off's runs; `sshc` and `sshc_core` both ended in SIGNOFF PASS, and the test command ended with 52 passed, 0 failed. That is over the 30 min aim, and the gap stands in `signoff/pending`).
 The 43 `mems_flip` runs take the largest share, and the kit-cell sweep (`seq_sweep`, about 19 min a corner
-under full load) is the longest single run.
+under full load) is the longest single run. On a machine that runs the decks about 1.8 times slower, the clean-clone run of commit
+a994713 took 72.9 min with every bench time-out doubled (`patience = 2` in `signoff/sshc.toml`): `seq_sweep` took
+30.4-33.0 min a corner and `bulk_flip` 20.0-21.0 min, and both configurations ended in SIGNOFF PASS.
 
 ## 4. How the sequencer is simulated
 
