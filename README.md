@@ -109,7 +109,9 @@ A clean-clone `bash .ci/run` with an empty HOME took 31.6 min on 8 cores on comm
 The 43 `mems_flip` runs take the largest share, and the kit-cell sweep (`seq_sweep`, about 19 min a corner
 under full load) is the longest single run. On a machine that runs the decks about 1.8 times slower, the clean-clone run of commit
 a994713 took 72.9 min with every bench time-out doubled (`patience = 2` in `signoff/sshc.toml`): `seq_sweep` took
-30.4-33.0 min a corner and `bulk_flip` 20.0-21.0 min, and both configurations ended in SIGNOFF PASS.
+30.4-33.0 min a corner and `bulk_flip` 20.0-21.0 min, and both configurations ended in SIGNOFF PASS. The run
+of commit 7c52213 (a comment changed), cloned beside `../shared` so that the lock was compared, took 82.5 min on
+the same machine with the same verdicts (lock passed, test command 52 passed, 0 failed).
 
 ## 4. How the sequencer is simulated
 
